@@ -1,0 +1,4 @@
+* ngspice start-up for the block benches
+set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa

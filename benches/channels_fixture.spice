@@ -1,0 +1,50 @@
+* meldflash six channels with their own inputs
+
+* supply, references and vcm ramp up together from 0 V
+Vdd vdd 0 pwl(0 0 100n {vdd})
+Vrefp vrefp_source 0 pwl(0 0 100n 1.2)
+Rrefp vrefp_source vrefp 50
+Vrefn vrefn_source 0 pwl(0 0 100n 0.6)
+Rrefn vrefn_source vrefn 50
+Vcm vcm_source 0 pwl(0 0 100n 0.9)
+Rcm vcm_source vcm 50
+
+* master clock through 50 ohm, high while sampling: sampling ends at 200 ns and every
+* 100 ns after, for clock_cycles conversions, and clk then stays high (idle)
+.param clock_cycles=100000
+Vclk clk_source 0 pulse({vdd} 0 200n 100p 100p 49.9n 100n {clock_cycles})
+Rclk clk_source clk 50
+Xclockgen clk p1 p1b p1e p1eb p2 p2b strobe vdd 0 flash_clockgen
+
+* one differential input for each channel, 200 ohm and 1 pF at each pin; the level
+* sources are set by alter, and the step sources add a waveform where a bench needs one
+.subckt flash_bench_input vinp vinn
+Vp level_p 0 0.9
+Vn level_n 0 0.9
+Vstepp source_p level_p pwl(0 0 1 0)
+Vstepn source_n level_n pwl(0 0 1 0)
+Rp source_p vinp 200
+Rn source_n vinn 200
+Cp vinp 0 1p
+Cn vinn 0 1p
+.ends flash_bench_input
+Xin0 vinp0 vinn0 flash_bench_input
+Xin1 vinp1 vinn1 flash_bench_input
+Xin2 vinp2 vinn2 flash_bench_input
+Xin3 vinp3 vinn3 flash_bench_input
+Xin4 vinp4 vinn4 flash_bench_input
+Xin5 vinp5 vinn5 flash_bench_input
+
+* channels and the switch drivers of the next stage
+Xm375 vinp0 vinn0 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d0 vdd 0 flash_channel_m375
+Xm225 vinp1 vinn1 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d1 vdd 0 flash_channel_m225
+Xm75 vinp2 vinn2 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d2 vdd 0 flash_channel_m75
+Xp75 vinp3 vinn3 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d3 vdd 0 flash_channel_p75
+Xp225 vinp4 vinn4 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d4 vdd 0 flash_channel_p225
+Xp375 vinp5 vinn5 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d5 vdd 0 flash_channel_p375
+Cd0 d0 0 50f
+Cd1 d1 0 50f
+Cd2 d2 0 50f
+Cd3 d3 0 50f
+Cd4 d4 0 50f
+Cd5 d5 0 50f

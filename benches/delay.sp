@@ -1,0 +1,77 @@
+* meldflash decision time, 1 mV beyond each threshold
+.include ../circuits/flash_clockgen.spice
+.include ../circuits/flash_channels.spice
+.include channels_fixture.spice
+.include search.spice
+
+* Each timed conversion, at 300 ns, follows one at the opposite full scale, so every d must
+* move. The post reads both runs and times each d from the falling clk edge.
+.control
+let found = (lo + hi) / 2
+let overdrive = vector(2)
+compose overdrive values 0.001 (-0.001)
+let full_scale = vector(2)
+compose full_scale values (-0.6) 0.6
+let run = 0
+while run < 2
+  let level = const.found + const.overdrive[const.run]
+  let start = const.full_scale[const.run]
+  let x = 0.9 + level[0] / 2
+  alter v.xin0.vp dc = $&x
+  let x = 0.9 - level[0] / 2
+  alter v.xin0.vn dc = $&x
+  let x = (start - level[0]) / 2
+  alter @v.xin0.vstepp[pwl] = [ 0 $&x 255n $&x 256n 0 ]
+  let x = (level[0] - start) / 2
+  alter @v.xin0.vstepn[pwl] = [ 0 $&x 255n $&x 256n 0 ]
+  let x = 0.9 + level[1] / 2
+  alter v.xin1.vp dc = $&x
+  let x = 0.9 - level[1] / 2
+  alter v.xin1.vn dc = $&x
+  let x = (start - level[1]) / 2
+  alter @v.xin1.vstepp[pwl] = [ 0 $&x 255n $&x 256n 0 ]
+  let x = (level[1] - start) / 2
+  alter @v.xin1.vstepn[pwl] = [ 0 $&x 255n $&x 256n 0 ]
+  let x = 0.9 + level[2] / 2
+  alter v.xin2.vp dc = $&x
+  let x = 0.9 - level[2] / 2
+  alter v.xin2.vn dc = $&x
+  let x = (start - level[2]) / 2
+  alter @v.xin2.vstepp[pwl] = [ 0 $&x 255n $&x 256n 0 ]
+  let x = (level[2] - start) / 2
+  alter @v.xin2.vstepn[pwl] = [ 0 $&x 255n $&x 256n 0 ]
+  let x = 0.9 + level[3] / 2
+  alter v.xin3.vp dc = $&x
+  let x = 0.9 - level[3] / 2
+  alter v.xin3.vn dc = $&x
+  let x = (start - level[3]) / 2
+  alter @v.xin3.vstepp[pwl] = [ 0 $&x 255n $&x 256n 0 ]
+  let x = (level[3] - start) / 2
+  alter @v.xin3.vstepn[pwl] = [ 0 $&x 255n $&x 256n 0 ]
+  let x = 0.9 + level[4] / 2
+  alter v.xin4.vp dc = $&x
+  let x = 0.9 - level[4] / 2
+  alter v.xin4.vn dc = $&x
+  let x = (start - level[4]) / 2
+  alter @v.xin4.vstepp[pwl] = [ 0 $&x 255n $&x 256n 0 ]
+  let x = (level[4] - start) / 2
+  alter @v.xin4.vstepn[pwl] = [ 0 $&x 255n $&x 256n 0 ]
+  let x = 0.9 + level[5] / 2
+  alter v.xin5.vp dc = $&x
+  let x = 0.9 - level[5] / 2
+  alter v.xin5.vn dc = $&x
+  let x = (start - level[5]) / 2
+  alter @v.xin5.vstepp[pwl] = [ 0 $&x 255n $&x 256n 0 ]
+  let x = (level[5] - start) / 2
+  alter @v.xin5.vstepn[pwl] = [ 0 $&x 255n $&x 256n 0 ]
+  tran 10n 352n
+  if run eq 0
+    write delay_rise.raw v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+  else
+    write delay_fall.raw v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+  end
+  setplot const
+  let const.run = const.run + 1
+end
+.endc
+.end

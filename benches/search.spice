@@ -1,0 +1,65 @@
+* meldflash threshold search of six channels at once
+
+* Each pass converts twice from a supply ramp: the first conversion sets the SR latches,
+* the second is read. Nine halvings of the 80 mV window leave a 0.16 mV bracket.
+.control
+let ideal = vector(6)
+compose ideal values (-0.375) (-0.225) (-0.075) 0.075 0.225 0.375
+let lo = ideal - 0.040
+let hi = ideal + 0.040
+let mid = ideal
+let x = 0
+let seen_low = vector(6) * 0
+let seen_high = vector(6) * 0
+let pass = 0
+while pass < 9
+  let const.mid = (const.lo + const.hi) / 2
+
+  * set each channel's input to the middle of its bracket
+  let const.x = 0.9 + const.mid[0] / 2
+  alter v.xin0.vp dc = $&const.x
+  let const.x = 0.9 - const.mid[0] / 2
+  alter v.xin0.vn dc = $&const.x
+  let const.x = 0.9 + const.mid[1] / 2
+  alter v.xin1.vp dc = $&const.x
+  let const.x = 0.9 - const.mid[1] / 2
+  alter v.xin1.vn dc = $&const.x
+  let const.x = 0.9 + const.mid[2] / 2
+  alter v.xin2.vp dc = $&const.x
+  let const.x = 0.9 - const.mid[2] / 2
+  alter v.xin2.vn dc = $&const.x
+  let const.x = 0.9 + const.mid[3] / 2
+  alter v.xin3.vp dc = $&const.x
+  let const.x = 0.9 - const.mid[3] / 2
+  alter v.xin3.vn dc = $&const.x
+  let const.x = 0.9 + const.mid[4] / 2
+  alter v.xin4.vp dc = $&const.x
+  let const.x = 0.9 - const.mid[4] / 2
+  alter v.xin4.vn dc = $&const.x
+  let const.x = 0.9 + const.mid[5] / 2
+  alter v.xin5.vp dc = $&const.x
+  let const.x = 0.9 - const.mid[5] / 2
+  alter v.xin5.vn dc = $&const.x
+
+  * convert and read every d before clk rises again
+  tran 10n 352n
+  meas tran level0 find v(d0) at=349n
+  meas tran level1 find v(d1) at=349n
+  meas tran level2 find v(d2) at=349n
+  meas tran level3 find v(d3) at=349n
+  meas tran level4 find v(d4) at=349n
+  meas tran level5 find v(d5) at=349n
+  let half = v(vdd)[length(v(vdd)) - 1] / 2
+  compose levels values level0 level1 level2 level3 level4 level5
+  let decision = levels gt half
+
+  * keep the half of each bracket that holds the threshold
+  let const.hi = decision * const.mid + (1 - decision) * const.hi
+  let const.lo = (1 - decision) * const.mid + decision * const.lo
+  let const.seen_high = const.seen_high + decision
+  let const.seen_low = const.seen_low + 1 - decision
+  destroy
+  let const.pass = const.pass + 1
+end
+setplot const
+.endc

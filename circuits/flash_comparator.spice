@@ -1,0 +1,23 @@
+* meldflash comparator
+.include flash_array.spice
+.include flash_preamp.spice
+.include flash_latch.spice
+.include flash_srlatch.spice
+
+.subckt flash_comparator vinp vinn vcm ref_p0 ref_p1 ref_p2 ref_p3 ref_p4 ref_p5 ref_p6 ref_p7 ref_n0 ref_n1 ref_n2 ref_n3 ref_n4 ref_n5 ref_n6 ref_n7 p1 p1b p1e p1eb p2 p2b strobe d vdd vss
+
+* threshold sampling
+Xarray vinp vinn vcm ref_p0 ref_p1 ref_p2 ref_p3 ref_p4 ref_p5 ref_p6 ref_p7 ref_n0 ref_n1 ref_n2 ref_n3 ref_n4 ref_n5 ref_n6 ref_n7 p1 p1b p1e p1eb p2 p2b top_p top_n vdd vss flash_array
+
+* top_n is above top_p exactly when vinp - vinn is above the threshold, so it drives inp
+Xpreamp top_n top_p strobe fp fn vdd vss flash_preamp
+
+* local strobe inverter
+XMSn strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSp strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ l=0.2 against leakage at ff_hot
+Cw_strobe_b strobe_b vss 2f    $ estimated wire to the latch tail
+
+* regeneration and output
+Xlatch fp fn strobe_b outp outn vdd vss flash_latch
+Xsr outp outn d vdd vss flash_srlatch
+.ends flash_comparator

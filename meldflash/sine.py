@@ -1,0 +1,56 @@
+"""Sine conversion checks"""
+
+import numpy as np
+
+__all__ = ["THRESHOLDS", "ideal_code", "judge", "stage_code", "tone"]
+
+THRESHOLDS = (-0.375, -0.225, -0.075, 0.075, 0.225, 0.375)
+
+
+def ideal_code(vin, thresholds=THRESHOLDS):
+    """Number of thresholds below vin."""
+    levels = np.asarray(thresholds, dtype=float)
+    values = np.asarray(vin, dtype=float)
+    if np.any(np.isnan(values)):
+        raise ValueError("vin holds nan")
+    codes = np.sum(values[..., np.newaxis] > levels, axis=-1)
+    if codes.ndim == 0:
+        return int(codes)
+    return codes
+
+
+def judge(vin, codes, guard=0.030, thresholds=THRESHOLDS):
+    """Count wrong codes among conversions clear of every threshold."""
+    vin = np.asarray(vin, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if vin.ndim != 1 or vin.shape != codes.shape:
+        raise ValueError(f"vin and codes must be 1-D of equal length, "
+                         f"got {vin.shape} and {codes.shape}")
+    if np.any(np.isnan(vin)) or np.any(np.isnan(codes)):
+        raise ValueError("vin or codes hold nan")
+    if not guard >= 0:
+        raise ValueError(f"guard must not be negative, got {guard}")
+
+    # judge only conversions outside every guard band
+    levels = np.asarray(thresholds, dtype=float)
+    distance = np.abs(vin[:, np.newaxis] - levels)
+    judged = np.all(distance > guard, axis=1)
+    wrong = codes != ideal_code(vin, thresholds)
+    return int(np.count_nonzero(judged & wrong)), int(np.count_nonzero(judged))
+
+
+def stage_code(bits):
+    """Thermometer bits, one row per conversion, summed to codes."""
+    bits = np.asarray(bits)
+    if bits.ndim != 2 or bits.shape[1] != len(THRESHOLDS):
+        raise ValueError(f"bits must be shaped (conversions, "
+                         f"{len(THRESHOLDS)}), got {bits.shape}")
+    if np.any((bits != 0) & (bits != 1)):
+        raise ValueError("bits must be 0 or 1")
+    return bits.astype(int).sum(axis=1)
+
+
+def tone(time, amplitude, frequency, phase):
+    """Sine of the given amplitude, frequency (Hz) and phase (rad)."""
+    time = np.asarray(time, dtype=float)
+    return amplitude * np.sin(2 * np.pi * frequency * time + phase)

@@ -1,0 +1,63 @@
+"""Sine code check tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from meldflash import sine
+
+# judged points first, then points inside the 30 mV guard band
+VIN = np.array([-0.5, -0.3, -0.15, 0.0, 0.12, 0.3, 0.5,
+                -0.39, 0.08, 0.1, 0.25])
+CODES = np.array([0, 2, 2, 3, 3, 5, 5,
+                  6, 0, 0, 0])
+
+
+def test_ideal_code():
+    assert sine.ideal_code(0.0) == 3
+    assert sine.ideal_code(-0.4) == 0
+    assert sine.ideal_code(0.4) == 6
+    assert list(sine.ideal_code(VIN[:7])) == [0, 1, 2, 3, 4, 5, 6]
+
+
+def test_judge_known_counts():
+    assert sine.judge(VIN, CODES) == (3, 7)
+
+
+def test_judge_guard_band():
+    assert sine.judge(VIN, CODES, guard=0.0) == (7, 11)
+    assert sine.judge(VIN, CODES, guard=0.06) == (2, 6)
+    assert sine.judge(VIN, CODES, guard=0.2) == (0, 0)
+
+
+def test_judge_own_thresholds():
+    assert sine.judge([-0.1, 0.1], [0, 1], thresholds=(0.0,)) == (0, 2)
+    assert sine.judge([-0.1, 0.1], [1, 0], thresholds=(0.0,)) == (2, 2)
+
+
+def test_judge_rejects_bad_input():
+    with pytest.raises(ValueError):
+        sine.judge(VIN, CODES[:-1])
+    with pytest.raises(ValueError):
+        sine.judge(VIN[:-1], CODES)
+    with pytest.raises(ValueError):
+        sine.judge([0.0, math.nan], [3, 3])
+
+
+def test_stage_code():
+    bits = np.array([[0, 0, 0, 0, 0, 0],
+                     [1, 1, 1, 0, 0, 0],
+                     [1, 1, 1, 1, 1, 1]])
+    assert list(sine.stage_code(bits)) == [0, 3, 6]
+    with pytest.raises(ValueError):
+        sine.stage_code(bits[:, :5])
+
+
+def test_tone():
+    frequency = 4.84e6
+    time = np.array([0.0, 0.25, 0.5]) / frequency
+    assert np.allclose(sine.tone(time, 0.45, frequency, 0.0),
+                       [0.0, 0.45, 0.0], atol=1e-12)
+    assert np.allclose(sine.tone(time, 0.45, frequency, math.pi / 2),
+                       [0.45, 0.0, -0.45], atol=1e-12)
