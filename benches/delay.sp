@@ -2,6 +2,7 @@
 .include ../circuits/flash_clockgen.spice
 .include ../circuits/flash_channels.spice
 .include channels_fixture.spice
+.include guard.spice
 .include search.spice
 
 * Each timed conversion, at 300 ns, follows one at the opposite full scale, so every d must

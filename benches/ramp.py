@@ -7,7 +7,7 @@ import numpy as np
 from meldflash import spice, threshold
 
 COARSE_STEP = 6e-3
-COARSE_SPAN = 60e-3
+COARSE_SPAN = 36e-3
 FINE_STEP = 0.5e-3
 FINE_SPAN = 4e-3
 
@@ -31,7 +31,7 @@ def main():
     vdd = spice.corner()[3]
     reversals = 0
 
-    # coarse: 6 mV steps over 120 mV around every ideal threshold, upward
+    # coarse: 6 mV steps over 72 mV around every ideal threshold, upward
     windows = [sweep(center, COARSE_SPAN, COARSE_STEP) for center in spice.IDEAL]
     bits = convert("coarse", np.concatenate(windows), vdd)
     coarse = []

@@ -1,7 +1,7 @@
 * meldflash threshold search of six channels at once
 
-* Each pass converts twice from a supply ramp: the first conversion sets the SR latches,
-* the second is read. Nine halvings of the 80 mV window leave a 0.16 mV bracket.
+* Each pass starts from a supply ramp, so no latch starts from an operating point, and
+* reads the first conversion. Eight halvings of the 80 mV window leave a 0.31 mV bracket.
 .control
 let ideal = vector(6)
 compose ideal values (-0.375) (-0.225) (-0.075) 0.075 0.225 0.375
@@ -12,7 +12,7 @@ let x = 0
 let seen_low = vector(6) * 0
 let seen_high = vector(6) * 0
 let pass = 0
-while pass < 9
+while pass < 8
   let const.mid = (const.lo + const.hi) / 2
 
   * set each channel's input to the middle of its bracket
@@ -42,13 +42,13 @@ while pass < 9
   alter v.xin5.vn dc = $&const.x
 
   * convert and read every d before clk rises again
-  tran 10n 352n
-  meas tran level0 find v(d0) at=349n
-  meas tran level1 find v(d1) at=349n
-  meas tran level2 find v(d2) at=349n
-  meas tran level3 find v(d3) at=349n
-  meas tran level4 find v(d4) at=349n
-  meas tran level5 find v(d5) at=349n
+  tran 10n 252n
+  meas tran level0 find v(d0) at=249n
+  meas tran level1 find v(d1) at=249n
+  meas tran level2 find v(d2) at=249n
+  meas tran level3 find v(d3) at=249n
+  meas tran level4 find v(d4) at=249n
+  meas tran level5 find v(d5) at=249n
   let half = v(vdd)[length(v(vdd)) - 1] / 2
   compose levels values level0 level1 level2 level3 level4 level5
   let decision = levels gt half

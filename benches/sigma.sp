@@ -2,6 +2,7 @@
 .include ../circuits/flash_clockgen.spice
 .include ../circuits/flash_channels.spice
 .include channels_fixture.spice
+.include guard.spice
 .include search.spice
 
 * A threshold that the window never brackets is reported one step beyond the

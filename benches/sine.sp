@@ -7,7 +7,7 @@
 Vinp vinp_source 0 sin(0.9 0.295 4.84375meg 0 0 24.12)
 Vinn vinn_source 0 sin(0.9 0.295 4.84375meg 0 0 204.12)
 
-.save v(clk) v(vinp) v(vinn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd) i(vrefp) i(vrefn)
+.save v(clk) v(vdd) v(vinp) v(vinn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd) i(vrefp) i(vrefn)
 .tran 10n 6.8u
 
 * supply power and reference charge over the 64 judged conversions

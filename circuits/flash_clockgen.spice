@@ -40,9 +40,7 @@ Xdrv1b_a p1_intb p1b_x vdd vss flash_clockgen_inv wn=1 wp=2
 Xdrv1b_b p1b_x p1b vdd vss flash_clockgen_inv wn=5 wp=10           $ 96 input-switch PMOS gates and wire, 700 fF
 
 * non-overlap feedback from the later line of each pair
-Xfb1_a p1b p1fb_x vdd vss flash_clockgen_inv
-Xfb1_b p1fb_x p1fb_y vdd vss flash_clockgen_inv
-Xfb1_c p1fb_y p1fb vdd vss flash_clockgen_inv
+Xfb1 p1b p1fb vdd vss flash_clockgen_inv
 Xfb2_a p2 p2fb_x vdd vss flash_clockgen_inv
 Xfb2_b p2fb_x p2fb_y vdd vss flash_clockgen_inv
 Xfb2_c p2fb_y p2gone vdd vss flash_clockgen_inv
@@ -57,12 +55,12 @@ Xdrv2_a p2_int p2_x vdd vss flash_clockgen_inv wn=1 wp=2
 Xdrv2_b p2_x p2 vdd vss flash_clockgen_inv wn=2.5 wp=5            $ 96 reference-switch NMOS gates and wire, 200 fF
 Xdrv2b p2_int p2b vdd vss flash_clockgen_inv wn=5 wp=10           $ 96 reference-switch PMOS gates and wire, 700 fF
 
-* strobe delay, about 1 ns after p2 for reference settling
-Xdlys_a p2 ds1 vdd vss flash_clockgen_inv lengthn=0.4 lengthp=0.4   $ long l: the delay tracks the switch time constant
-Xdlys_b ds1 ds2 vdd vss flash_clockgen_inv lengthn=0.4 lengthp=0.4
-Xdlys_c ds2 ds3 vdd vss flash_clockgen_inv lengthn=0.4 lengthp=0.4
-Xdlys_d ds3 ds4 vdd vss flash_clockgen_inv lengthn=0.4 lengthp=0.4
-Xdlys_e ds4 p2late_b vdd vss flash_clockgen_inv lengthn=0.4 lengthp=0.4
+* strobe delay, about 1.8 ns after p2 for the references and top plates to settle
+Xdlys_a p2 ds1 vdd vss flash_clockgen_inv lengthn=0.7 lengthp=0.7   $ long l: the delay tracks the switch time constant
+Xdlys_b ds1 ds2 vdd vss flash_clockgen_inv lengthn=0.7 lengthp=0.7
+Xdlys_c ds2 ds3 vdd vss flash_clockgen_inv lengthn=0.7 lengthp=0.7
+Xdlys_d ds3 ds4 vdd vss flash_clockgen_inv lengthn=0.7 lengthp=0.7
+Xdlys_e ds4 p2late_b vdd vss flash_clockgen_inv lengthn=0.7 lengthp=0.7
 
 * strobe: falls three stages after clkt rises
 Xnors clkt p2late_b strobe_int vdd vss flash_clockgen_nor wn=0.42 wp=1.68

@@ -2,14 +2,14 @@
 .subckt flash_preamp inp inn strobe fp fn vdd vss
 
 * switch the tail on strobe
-* 2 um triode switch: passes the 0.26 mA peak pair current at ss_cold
-XMtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 3 um triode switch: keeps the pair's sources near ground with the wider pair
+XMtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * integrate the input difference
-* 4 x 0.75 = 3 um^2 gate: about 2.7 mV Vth sigma for the pair
-XMinp fp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.75 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8 x 0.75 = 6 um^2 gate: 1.9 mV Vth sigma for the pair, and a wide pair for gm/I
+XMinp fp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matched to XMinp
-XMinn fn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.75 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMinn fn inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * precharge fp and fn
 * minimum width: recharges in under 0.5 ns, adds little drain load

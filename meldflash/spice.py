@@ -37,7 +37,8 @@ def head(title):
     """Title, models and cells. The signed-off cells come first, because ngspice keeps a subcircuit's first definition."""
     _, netlist, header, _ = corner()
     return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
-                      f'.include "{ROOT}/circuits/flash.spice"', f'.include "{ROOT}/benches/fixture.spice"', ""])
+                      f'.include "{ROOT}/circuits/flash.spice"', f'.include "{ROOT}/benches/fixture.spice"',
+                      f'.include "{ROOT}/benches/guard.spice"', ""])
 
 
 def run(name, deck):

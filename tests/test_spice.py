@@ -1,0 +1,64 @@
+"""Staircase stimulus and whole-circuit decisions."""
+
+import re
+
+import numpy as np
+import pytest
+
+from meldflash import raw, spice
+from meldflash.errors import DecisionError
+
+VDD = 1.8
+
+
+def fixture_plot(bits, skew=0.0):
+    """A plot with the fixture's clock and the given bits on d0 to d5, one row a conversion."""
+    time = np.arange(0, 150e-9 + len(bits) * spice.PERIOD, 0.1e-9)
+    phase = (time - spice.FIRST_EDGE + skew) % spice.PERIOD
+    clk = np.where((time < spice.FIRST_EDGE - skew) | (phase >= spice.PERIOD / 2), VDD, 0.0)
+    traces = []
+    for channel in range(6):
+        trace = np.zeros_like(time)
+        for index, row in enumerate(bits):
+            start = spice.FIRST_EDGE + index * spice.PERIOD + 5e-9
+            trace[time >= start] = VDD * row[channel]
+        traces.append(trace)
+    names = ["time", "v(clk)"] + [f"v(d{channel})" for channel in range(6)]
+    return raw.Plot("test", "", "Transient Analysis", "real", names, ["s"] + ["V"] * 7, [time, clk, *traces])
+
+
+def test_decisions_read_each_conversion():
+    bits = np.array([[0, 0, 0, 1, 1, 1], [1, 1, 1, 1, 1, 1], [0, 0, 0, 0, 0, 0]])
+    found = spice.decisions(fixture_plot(bits), len(bits), VDD)
+    assert found.tolist() == bits.tolist()
+
+
+def test_decisions_refuse_a_clock_off_the_fixture():
+    bits = np.zeros((3, 6), dtype=int)
+    with pytest.raises(spice.SimulationError):
+        spice.decisions(fixture_plot(bits, skew=5e-9), len(bits), VDD)
+
+
+def test_decisions_refuse_too_few_conversions():
+    bits = np.zeros((2, 6), dtype=int)
+    with pytest.raises(spice.SimulationError):
+        spice.decisions(fixture_plot(bits), 5, VDD)
+
+
+def test_decisions_refuse_a_level_between_the_rails():
+    bits = np.ones((2, 6))
+    bits[1, 4] = 0.5
+    with pytest.raises(DecisionError):
+        spice.decisions(fixture_plot(bits), len(bits), VDD)
+
+
+def test_staircase_holds_each_value_across_its_sampling_edge():
+    values = [-0.1, 0.2, 0.05]
+    cards = spice.staircase(values, "test")
+    points = re.search(r"Vinp vinp_source 0 pwl\((.*)\)", cards)[1].split()
+    times = np.array([float(word) for word in points[0::2]])
+    levels = np.array([float(word) for word in points[1::2]])
+    for index, value in enumerate(values):
+        edge = spice.FIRST_EDGE + index * spice.PERIOD
+        assert np.interp(edge, times, levels) == pytest.approx(0.9 + value / 2)
+        assert np.interp(edge - 40e-9, times, levels) == pytest.approx(0.9 + value / 2)
