@@ -17,10 +17,10 @@ def sweep(center, span, step):
     return center - span + step * np.arange(count)
 
 
-def convert(name, inputs, vdd):
+def convert(name, inputs, vdd, guard):
     """Convert every input once, after one dummy conversion at the first, and return the bits."""
     values = np.concatenate([inputs[:1], inputs])
-    deck = (spice.head(f"meldflash ramp, {name}") + spice.staircase(values, name)
+    deck = (spice.head(f"meldflash ramp, {name}", guard) + spice.staircase(values, name)
             + ".save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)\n" + spice.transient(len(values))
             + f".control\nrun\nwrite {name}.raw\n.endc\n.end\n")
     plot = spice.run(name, deck)
@@ -31,9 +31,10 @@ def main():
     vdd = spice.corner()[3]
     reversals = 0
 
-    # coarse: 6 mV steps over 72 mV around every ideal threshold, upward
+    # coarse: 6 mV steps over 72 mV around every ideal threshold, upward; a 6 mV step
+    # needs no time-step guard
     windows = [sweep(center, COARSE_SPAN, COARSE_STEP) for center in spice.IDEAL]
-    bits = convert("coarse", np.concatenate(windows), vdd)
+    bits = convert("coarse", np.concatenate(windows), vdd, guard=False)
     coarse = []
     for channel, window in enumerate(windows):
         rows = bits[channel * len(window):(channel + 1) * len(window)]
@@ -46,7 +47,7 @@ def main():
     for found in coarse:
         up = sweep(found.value, FINE_SPAN, FINE_STEP)
         fine_windows += [up, up[::-1]]
-    bits = convert("fine", np.concatenate(fine_windows), vdd)
+    bits = convert("fine", np.concatenate(fine_windows), vdd, guard=True)
     start, hysteresis, found = 0, [], []
     for channel in range(6):
         pair = []

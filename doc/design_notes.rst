@@ -34,6 +34,21 @@ Measures evaluated twice
    dropped the power figure. The sine bench now measures inside its ``.control``
    block and prints with ``echo``.
 
+Decisions at the latch's balance point
+   At 1 mV overdrive outp and outn rise together to the latch's balance point, where
+   nothing moves, and ngspice lets the step grow to 0.6 ns. An implicit step that long
+   damps the latch's growing mode: with the default trapezoidal rule outp and outn
+   rang from step to step for tens of nanoseconds, and with Gear they settled at
+   0.835 V and never decided (one +75 mV channel by hand at tt). Which way such a
+   decision falls then depends on the step sequence. A search of the six channels
+   with no mismatch gave offsets of -5.5 to +5.5 mV that changed sign from channel to
+   channel at the default tolerances, against a smooth 0.5 to 2.6 mV with the step
+   held under 100 ps and 0.9 to 3.4 mV at a relative tolerance of 1e-4 (by-hand
+   sigma deck at tt). The benches that decide near a threshold (ramp, sigma, delay)
+   include ``benches/guard.spice``, whose breakpoints hold the step under 100 ps from
+   3 ns to 7.5 ns after every sampling edge. That costs less than the tighter
+   tolerance.
+
 Post scripts and the package
    The first sine post failed with ``ModuleNotFoundError`` because signoff starts
    posts from the project root with the script's own folder on the path. The
@@ -70,10 +85,40 @@ Clock phase order
 
 SR latch against the common-mode rise
    A high-trip inverter cannot put its trip point above about 0.85 V at 1.71 V, and
-   at 0.1 mV overdrive outp and outn rise together to 0.76 V. Each input stage of the
-   SR latch now takes its pull-down source from the opposite latch output, so it
-   switches only when its side leads by a threshold (``benches/blocks/core.sp``, no
+   at 0.1 mV overdrive outp and outn rise together to 0.76 V. The first SR latch took
+   each input stage's pull-down source from the opposite latch output. In the whole
+   channel that stage pushed current into the losing output while the winner rose,
+   and at 1 mV the latch stalled at 0.84 V on both outputs for the rest of the
+   conversion, so two of six channels in the delay bench never decided. The SR latch
+   now sees each output through a plain inverter and sets only on one output high
+   with the other low, a NOR of the inverted winner and the loser. While both rise
+   together both are seen alike and the latch holds (``benches/blocks/core.sp``: no
    glitch at 0.1 mV at three corners).
+
+SR latch memory
+   With the NOR stacks' input order as first written, the PMOS driven by a latch
+   output sat at the output end of its stack, and its source node floated at whatever
+   the last decision left. The load on outp and outn then depended on the previous
+   code, and after a conversion at the opposite full scale a channel missed its
+   threshold by more than 1 mV. The PMOS driven by the latch output now sits at the
+   vdd end, so its drain returns to vdd in every reset. By hand, one +75 mV channel
+   decided alike at +76 mV after -600 mV and after +600 mV.
+
+Latch loop gain
+   The first latch (cross-coupled 1/0.15 PMOS and 0.5/0.15 NMOS, 1/0.18 tail) had too
+   little gain at its balance point to pull away from it quickly, and its devices
+   were the larger part of the offset: eight mismatch samples gave 3.4 to 6.0 mV of
+   threshold sigma against the 6 mV limit. The latch now has 4/0.15 PMOS, 2/0.15 NMOS,
+   a 4/0.18 tail and 3/0.15 reset devices, and the preamp pair is 8/0.75.
+
+Reference and top-plate settling
+   With strobe 0.9 ns after p2, vrefn was still 50 mV above 0.6 V and the top plates
+   had 4 mV of a 0.4 mV final difference left when strobe rose (six channels, one
+   search pass at tt). The thresholds then depended on the other channels' inputs,
+   and a search and a timed conversion disagreed by more than 1 mV. The strobe delay
+   now uses 0.7 µm gates and gives 1.75 ns at tt, 2.2 ns at ss_cold and 1.5 ns at
+   ff_hot (``benches/blocks/clockgen.sp``), so clk to strobe is 3.55 ns at tt and
+   4.47 ns at ss_cold.
 
 SR latch operating point
    An ``.op`` with no nodeset can settle the SR latch at its metastable point, and

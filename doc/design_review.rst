@@ -43,9 +43,9 @@ stands on the pending list (``signoff/pending``).
      - Every timed conversion follows one at the opposite full scale. The delay
        runs to the last half-supply crossing of d before clk rises, and d must
        then stay within 10 % of its rail, or 50 ns is reported. Every run starts
-       from a supply ramp and converts once before anything is read. The SR
-       latch's input stages take their pull-down source from the opposite latch
-       output, so the common-mode rise trips neither.
+       from a supply ramp, so no latch starts from an operating point. The SR
+       latch sets only on one latch output high with the other low, so the
+       common-mode rise of both trips neither side.
      - delay bench at three corners; ``tests/test_delay.py`` (glitch, no edge,
        wrong final level, swapped clock edge, worst in both orders).
    * - 4
