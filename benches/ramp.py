@@ -7,9 +7,10 @@ import numpy as np
 from meldflash import spice, threshold
 
 COARSE_STEP = 6e-3
-COARSE_SPAN = 36e-3
+COARSE_SPAN = 30e-3
 FINE_STEP = 0.5e-3
 FINE_SPAN = 4e-3
+RETURN_SPAN = 2e-3
 
 
 def sweep(center, span, step):
@@ -23,43 +24,46 @@ def convert(name, inputs, vdd, guard):
     deck = (spice.head(f"meldflash ramp, {name}", guard) + spice.staircase(values, name)
             + ".save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)\n" + spice.transient(len(values))
             + f".control\nrun\nwrite {name}.raw\n.endc\n.end\n")
-    plot = spice.run(name, deck)
+    plot, seconds = spice.run(name, deck)
+    print(f"{name}_cpu_s_per_conversion = {seconds / len(values):.2f}")
     return spice.decisions(plot, len(values), vdd)[1:]
+
+
+def read_sweeps(windows, bits, step):
+    """Each channel's crossing in its own window, and the code steps against every sweep."""
+    found, reversals, start = [], 0, 0
+    for channel, window in enumerate(windows):
+        rows = bits[start:start + len(window)]
+        start += len(window)
+        found.append(threshold.find(window, rows[:, channel], step))
+        reversals += threshold.code_reversals(window, rows.sum(axis=1))
+    return found, reversals
 
 
 def main():
     vdd = spice.corner()[3]
-    reversals = 0
 
-    # coarse: 6 mV steps over 72 mV around every ideal threshold, upward; a 6 mV step
+    # coarse: 6 mV steps over 60 mV around every ideal threshold, upward; a 6 mV step
     # needs no time-step guard
     windows = [sweep(center, COARSE_SPAN, COARSE_STEP) for center in spice.IDEAL]
-    bits = convert("coarse", np.concatenate(windows), vdd, guard=False)
-    coarse = []
-    for channel, window in enumerate(windows):
-        rows = bits[channel * len(window):(channel + 1) * len(window)]
-        coarse.append(threshold.find(window, rows[:, channel], COARSE_STEP))
-        reversals += threshold.code_reversals(window, rows.sum(axis=1))
-        print(f"ramp: coarse {spice.THRESHOLD_NAMES[channel]} at {coarse[-1].value * 1e3:+.1f} mV", file=sys.stderr)
+    coarse, reversals = read_sweeps(windows, convert("coarse", np.concatenate(windows), vdd, guard=False), COARSE_STEP)
+    for name, found in zip(spice.THRESHOLD_NAMES, coarse):
+        print(f"ramp: coarse {name} at {found.value * 1e3:+.1f} mV", file=sys.stderr)
 
-    # fine: 0.5 mV steps over 8 mV around each coarse crossing, upward then downward
-    fine_windows = []
-    for found in coarse:
-        up = sweep(found.value, FINE_SPAN, FINE_STEP)
-        fine_windows += [up, up[::-1]]
-    bits = convert("fine", np.concatenate(fine_windows), vdd, guard=True)
-    start, hysteresis, found = 0, [], []
-    for channel in range(6):
-        pair = []
-        for window in fine_windows[2 * channel:2 * channel + 2]:
-            rows = bits[start:start + len(window)]
-            start += len(window)
-            pair.append(threshold.find(window, rows[:, channel], FINE_STEP))
-            reversals += threshold.code_reversals(window, rows.sum(axis=1))
-        up, down = pair
-        found.append((up.value + down.value) / 2)
-        hysteresis.append(up.value - down.value)
-        print(f"ramp: {spice.THRESHOLD_NAMES[channel]} up {up.value * 1e3:+.2f} mV, down {down.value * 1e3:+.2f} mV", file=sys.stderr)
+    # fine, upward: 0.5 mV steps over 8 mV around each coarse crossing
+    windows = [sweep(found.value, FINE_SPAN, FINE_STEP) for found in coarse]
+    up, count = read_sweeps(windows, convert("fine_up", np.concatenate(windows), vdd, guard=True), FINE_STEP)
+    reversals += count
+
+    # fine, downward: 0.5 mV steps over 4 mV around each upward crossing, on the upward
+    # pass's grid, which holds any hysteresis up to 2 mV and reports more as a miss
+    windows = [sweep(found.value + FINE_STEP / 2, RETURN_SPAN, FINE_STEP)[::-1] for found in up]
+    down, count = read_sweeps(windows, convert("fine_down", np.concatenate(windows), vdd, guard=True), FINE_STEP)
+    reversals += count
+    found = [(rising.value + falling.value) / 2 for rising, falling in zip(up, down)]
+    hysteresis = [rising.value - falling.value for rising, falling in zip(up, down)]
+    for name, rising, falling in zip(spice.THRESHOLD_NAMES, up, down):
+        print(f"ramp: {name} up {rising.value * 1e3:+.2f} mV, down {falling.value * 1e3:+.2f} mV", file=sys.stderr)
 
     # figures
     ideal = dict(zip(spice.THRESHOLD_NAMES, spice.IDEAL))

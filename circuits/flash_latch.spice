@@ -24,4 +24,8 @@ XMrsp outp fp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd
 * matched to XMrsp
 XMrsn outn fn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* estimated wire of outp and outn to the SR latch
+Cw_outp outp vss 2f
+Cw_outn outn vss 2f
+
 .ends flash_latch

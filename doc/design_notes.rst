@@ -131,3 +131,20 @@ Preamp noise
    bench by hand). A 20 fF MIM unit on each of fp and fn stretches the integration
    to 0.71 ns and gives 1.04 mV at 27 C and 1.07 mV at 85 C (``signoff sim ... noise``).
    The 0.8 mV stretch row needs about twice that capacitance.
+
+CPU time
+--------
+
+One whole-circuit conversion (six comparators and the clock generator, about 660
+transistors) takes about 115 time points and 3.4 s of CPU when the machine is
+otherwise idle (seven conversions with a DC input by hand at tt, 23.8 s). Under the
+load of a whole sign-off run on 8 cores the same conversion took 5.6 s in the coarse
+ramp, and 8.2 s in the fine ramp, where the time-step guard adds about 140 time
+points (ramp bench at ff_hot in the first full CI run). That is two to four times
+the 2 s a conversion that the plan's CPU budget assumed.
+
+The first full CI run on a clean clone took 44.6 minutes and 11,801 s of CPU
+(197 CPU minutes, against the plan's budget of 180), with the three ramps as the
+longest runs. The ramp then lost 59 of its 284 conversions a corner: the coarse
+pass spans ±30 mV instead of ±36 mV, and the downward fine pass spans ±2 mV around
+the upward crossing instead of ±4 mV around the coarse one.

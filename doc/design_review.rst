@@ -21,9 +21,9 @@ stands on the pending list (``signoff/pending``).
        which equals the limit and passes. A ±20 mV ramp window could not see a
        threshold 30 mV off.
      - serious
-     - Every window is wider than its limit (ramp ±36 mV coarse and ±4 mV fine
-       around the coarse crossing, sigma ±40 mV). A sweep that never crosses
-       reports one step beyond the edge, which fails its row.
+     - Every window is wider than its limit (ramp ±30 mV coarse, ±4 mV fine
+       around the coarse crossing, sigma and delay searches ±40 mV). A sweep that
+       never crosses reports one step beyond the edge, which fails its row.
      - ``tests/test_threshold.py`` (sweeps that never cross, both ends, both
        directions); ramp bench. The model's ±15 mV window and the d2 reference
        fault are not built yet (pending keys ``model``, ``fault_d2_reference``).
@@ -93,7 +93,9 @@ stands on the pending list (``signoff/pending``).
      - A downward fine pass centred on the ideal threshold cannot see a legal
        8 mV error.
      - minor
-     - The fine pass, up then down, is centred on the coarse crossing.
+     - The upward fine pass is centred on the coarse crossing, and the downward
+       pass on the upward crossing, over ±2 mV, so hysteresis above 2 mV shows
+       as a miss.
      - ramp bench.
    * - 10
      - The sigma rows judge only the spread, so thirty identical thresholds pass.

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -49,14 +50,17 @@ def run(name, deck):
     folder = corner()[0]
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or ERROR.search(log):
         found = ERROR.search(log)
         raise SimulationError(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {folder / (name + '.log')}")
-    print(f"{name}: ngspice finished", file=sys.stderr)
-    return raw.read(folder / f"{name}.raw")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{name}: ngspice finished in {seconds:.0f} s of CPU", file=sys.stderr)
+    return raw.read(folder / f"{name}.raw"), seconds
 
 
 def staircase(values, name):

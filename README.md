@@ -64,9 +64,9 @@ Every whole-circuit bench starts from a supply ramp, drives the inputs from 200 
 
 | Bench | File | What it measures |
 |---|---|---|
-| ramp | `benches/ramp.py` | whole circuit: 6 mV steps over ±36 mV around each ideal threshold, then 0.5 mV steps over ±4 mV around each coarse crossing, up and down; thresholds, worst error, hysteresis and code steps against the ramp |
+| ramp | `benches/ramp.py` | whole circuit: 6 mV steps over ±30 mV around each ideal threshold, then 0.5 mV steps upward over ±4 mV around each coarse crossing, then downward over ±2 mV around each upward crossing; thresholds, worst error, hysteresis and code steps against the ramp |
 | sine | `benches/sine.sp`, `benches/sine_post.py` | whole circuit: 590 mV peak at exactly 4.84375 MHz (31/64 of the clock), 1.7° at the first judged sampling edge, 64 conversions after 2 discarded; code errors among conversions more than 30 mV from every threshold, judged count, supply power, reference charge |
-| sigma | `benches/sigma.sp`, `benches/search.spice` | six channels with their own inputs: a nine-step binary search over ±40 mV around each threshold, one mismatch sample a run |
+| sigma | `benches/sigma.sp`, `benches/search.spice` | six channels with their own inputs: an eight-step binary search over ±40 mV around each threshold, one mismatch sample a run |
 | delay | `benches/delay.sp`, `benches/delay_post.py` | the same search, then each channel at its threshold ±1 mV after a conversion at the opposite full scale; clk falling to the last half-supply crossing of d |
 | noise | `benches/noise.sp` | a .noise estimate: sampled kT/C at the top plates in track, and the preamp biased at the strobe level that puts fp at mid-supply, integrated over 1/(2 T_int) |
 | idle | `benches/idle.sp` | whole circuit: ten conversions, then clk held high for 2 µs; mean supply current over the last 1 µs and over each half of it |
