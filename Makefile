@@ -25,7 +25,7 @@ signoff:
 # block benches, typical corner, by hand
 blocks:
 	mkdir -p build/blocks
-	cd benches/blocks && for bench in clockgen core; do \
+	cd benches/blocks && for bench in clockgen core switches; do \
 	    ngspice -b $$bench.sp > ../../build/blocks/$$bench.log 2>&1 || exit 1; \
 	    grep -E '^[a-z_0-9]+ += ' ../../build/blocks/$$bench.log; \
 	done

@@ -18,10 +18,10 @@ def sweep(center, span, step):
     return center - span + step * np.arange(count)
 
 
-def convert(name, inputs, vdd, guard):
+def convert(name, inputs, vdd):
     """Convert every input once, after one dummy conversion at the first, and return the bits."""
     values = np.concatenate([inputs[:1], inputs])
-    deck = (spice.head(f"meldflash ramp, {name}", guard) + spice.staircase(values, name)
+    deck = (spice.head(f"meldflash ramp, {name}") + spice.staircase(values, name)
             + ".save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)\n" + spice.transient(len(values))
             + f".control\nrun\nwrite {name}.raw\n.endc\n.end\n")
     plot, seconds = spice.run(name, deck)
@@ -43,22 +43,21 @@ def read_sweeps(windows, bits, step):
 def main():
     vdd = spice.corner()[3]
 
-    # coarse: 6 mV steps over 60 mV around every ideal threshold, upward; a 6 mV step
-    # needs no time-step guard
+    # coarse: 6 mV steps over 60 mV around every ideal threshold, upward
     windows = [sweep(center, COARSE_SPAN, COARSE_STEP) for center in spice.IDEAL]
-    coarse, reversals = read_sweeps(windows, convert("coarse", np.concatenate(windows), vdd, guard=False), COARSE_STEP)
+    coarse, reversals = read_sweeps(windows, convert("coarse", np.concatenate(windows), vdd), COARSE_STEP)
     for name, found in zip(spice.THRESHOLD_NAMES, coarse):
         print(f"ramp: coarse {name} at {found.value * 1e3:+.1f} mV", file=sys.stderr)
 
     # fine, upward: 0.5 mV steps over 8 mV around each coarse crossing
     windows = [sweep(found.value, FINE_SPAN, FINE_STEP) for found in coarse]
-    up, count = read_sweeps(windows, convert("fine_up", np.concatenate(windows), vdd, guard=True), FINE_STEP)
+    up, count = read_sweeps(windows, convert("fine_up", np.concatenate(windows), vdd), FINE_STEP)
     reversals += count
 
     # fine, downward: 0.5 mV steps over 4 mV around each upward crossing, on the upward
     # pass's grid, which holds any hysteresis up to 2 mV and reports more as a miss
     windows = [sweep(found.value + FINE_STEP / 2, RETURN_SPAN, FINE_STEP)[::-1] for found in up]
-    down, count = read_sweeps(windows, convert("fine_down", np.concatenate(windows), vdd, guard=True), FINE_STEP)
+    down, count = read_sweeps(windows, convert("fine_down", np.concatenate(windows), vdd), FINE_STEP)
     reversals += count
     found = [(rising.value + falling.value) / 2 for rising, falling in zip(up, down)]
     hysteresis = [rising.value - falling.value for rising, falling in zip(up, down)]
@@ -74,6 +73,10 @@ def main():
     print(f"worst_channel = {spice.THRESHOLD_NAMES.index(name)}")
     print(f"hysteresis_mv = {max(abs(value) for value in hysteresis) * 1e3:.3f}")
     print(f"nonmonotonic_steps = {reversals}")
+
+    # The fine windows are narrower than the threshold limit, so a sweep that never
+    # crosses is counted here, and its own row fails, whatever the threshold figures say.
+    print(f"uncrossed = {sum(not found.crossed for found in coarse + up + down)}")
 
 
 if __name__ == "__main__":

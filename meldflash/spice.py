@@ -34,15 +34,15 @@ def corner():
         raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
 
 
-def head(title, guard=True):
-    """Title, models and cells, and the time-step guard where decisions near a threshold count.
+def head(title):
+    """Title, models, cells and the time-step guard.
 
     The signed-off cells come first, because ngspice keeps a subcircuit's first definition.
     """
     _, netlist, header, _ = corner()
-    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{ROOT}/circuits/flash.spice"', f'.include "{ROOT}/benches/fixture.spice"']
-    return "\n".join(lines + [f'.include "{ROOT}/benches/guard.spice"'] * guard + [""])
+    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
+                      f'.include "{ROOT}/circuits/flash.spice"', f'.include "{ROOT}/benches/fixture.spice"',
+                      f'.include "{ROOT}/benches/guard.spice"', ""])
 
 
 def run(name, deck):
