@@ -49,6 +49,15 @@ Decisions at the latch's balance point
    3 ns to 7.5 ns after every sampling edge. That costs less than the tighter
    tolerance.
 
+Coarse ramp without the guard
+   To save time the coarse ramp first ran without the guard. In the second full CI
+   run it placed the -375 mV crossing at ff_hot between -369 and -363 mV, where the
+   first run had found -373.25 mV, so neither fine sweep crossed. Each reported its
+   window's edge plus a step, and their mean was 3.4 mV from the ideal, which met
+   the 20 mV row although nothing had been measured. The coarse pass now runs with
+   the guard like the fine ones, and the ramp prints the number of sweeps that never
+   crossed, which the project row ``ramp_crossed`` holds to 0.
+
 Post scripts and the package
    The first sine post failed with ``ModuleNotFoundError`` because signoff starts
    posts from the project root with the script's own folder on the path. The
@@ -147,4 +156,9 @@ The first full CI run on a clean clone took 44.6 minutes and 11,801 s of CPU
 (197 CPU minutes, against the plan's budget of 180), with the three ramps as the
 longest runs. The ramp then lost 59 of its 284 conversions a corner: the coarse
 pass spans ±30 mV instead of ±36 mV, and the downward fine pass spans ±2 mV around
-the upward crossing instead of ±4 mV around the coarse one.
+the upward crossing instead of ±4 mV around the coarse one. The second full run
+took 27.9 minutes and 8,017 s of CPU (134 CPU minutes), with 4.2 to 4.8 s a
+conversion in the unguarded coarse ramp and 6.4 to 6.7 s in the guarded fine
+ramp. The third run, with the guard in the coarse pass too, took 31.5 minutes and
+8,966 s of CPU (149 CPU minutes), and a guarded conversion took 6.2 to 7.8 s under
+that load.

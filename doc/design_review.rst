@@ -25,7 +25,9 @@ stands on the pending list (``signoff/pending``).
        around the coarse crossing, sigma and delay searches ±40 mV). A sweep that
        never crosses reports one step beyond the edge, which fails its row.
      - ``tests/test_threshold.py`` (sweeps that never cross, both ends, both
-       directions); ramp bench. The model's ±15 mV window and the d2 reference
+       directions); ramp bench, whose fine windows are narrower than the limit,
+       so it also counts every sweep that never crosses and the project row
+       ``ramp_crossed`` holds that count to 0. The model's ±15 mV window and the d2 reference
        fault are not built yet (pending keys ``model``, ``fault_d2_reference``).
    * - 2
      - A circuit fault planted in ``flash_comparator.spice`` stops being

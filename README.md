@@ -24,7 +24,35 @@ The master clock is high while the input is sampled. Its falling edge ends sampl
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/flash.toml` on a clean clone of this release, read from `build/signoff/flash/spec/table.md`. Every netlist is the schematic, with estimated wire loads. The sigma rows draw 30 fixed-seed mismatch samples at tt.
+
+| Figure | Limit | Result | Where | Bench |
+|---|---|---|---|---|
+| Threshold error, worst of the six | at most 20 mV | 3.75 mV (2.75 at tt, 1.75 at ff_hot) | ss_cold | ramp |
+| Code steps against the ramp | 0 | 0 | every corner | ramp |
+| Ramp sweeps that never crossed (project row) | 0 | 0 | every corner | ramp |
+| Wrong codes on a 4.84375 MHz sine at 10 MS/s | 0 | 0 | tt, ss_cold, ff_hot | sine |
+| Judged conversions of the sine (project row) | at least 48 | 52 | tt | sine |
+| Threshold sigma | at most 6 mV | 3.13 to 3.94 mV | tt | sigma |
+| Clock edge to valid d, 1 mV beyond threshold | at most 8 ns | 5.71 ns (4.54 at tt, 3.83 at ff_hot) | ss_cold | delay |
+| Input-referred noise with kT/C, a .noise estimate | at most 1.5 mV (0.8 stretch) | 0.98 mV at 27 C, 1.02 mV at 85 C | tt | noise |
+| Supply power at 10 MS/s | at most 150 µW (75 stretch) | 87.6 µW | tt | sine |
+| Supply current, clock held high | at most 2 µA | 0.049 µA | ff_hot | idle |
+| Reference charge per conversion | | 0.43 pC from vrefp, 0.35 pC into vrefn | tt | sine |
+| Model thresholds against transistors | at most 5 mV | not built yet | | |
+
+The ramp's thresholds, each the mean of the upward and downward fine crossings, which agree to within the 0.5 mV step at every corner (no hysteresis seen):
+
+| Threshold | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| −375 mV (d0) | −372.25 mV | −371.25 mV | −373.25 mV |
+| −225 mV (d1) | −223.25 mV | −222.75 mV | −223.75 mV |
+| −75 mV (d2) | −74.25 mV | −74.25 mV | −74.75 mV |
+| +75 mV (d3) | +74.25 mV | +74.25 mV | +74.75 mV |
+| +225 mV (d4) | +223.25 mV | +222.75 mV | +223.75 mV |
+| +375 mV (d5) | +372.25 mV | +371.25 mV | +373.25 mV |
+
+The whole CI run (`.ci/run` on a clean clone, 8 cores) took 31.5 minutes and 149 CPU minutes.
 
 ## Ports
 
@@ -71,11 +99,15 @@ Every whole-circuit bench starts from a supply ramp, drives the inputs from 200 
 | noise | `benches/noise.sp` | a .noise estimate: sampled kT/C at the top plates in track, and the preamp biased at the strobe level that puts fp at mid-supply, integrated over 1/(2 T_int) |
 | idle | `benches/idle.sp` | whole circuit: ten conversions, then clk held high for 2 µs; mean supply current over the last 1 µs and over each half of it |
 
-Measurements are in the `meldflash` Python package, tested by `pytest` on known signals (`tests/`).
+The ramp, sigma and delay benches include `benches/guard.spice`, whose breakpoints hold ngspice's time step under 100 ps while the comparators decide (see `doc/design_notes.rst`). Measurements are in the `meldflash` Python package, tested by `pytest` on known signals (`tests/`).
 
 ## Status
 
-STATUS_TEXT
+This is a first cut on schematics. Every binding row that has a bench is met at every corner it names, on the schematic. The stretch rows are missed: the noise estimate is 1.02 mV against 0.8 mV, and the supply power is 87.6 µW against 75 µW.
+
+Still to come, each listed in `signoff/pending` with its reason: the drawn +375 mV comparator and its own configuration (DRC, LVS, extraction), the real-number SystemVerilog model and its agreement row, the thermometer-to-binary encoder with its bench, reset test and OpenROAD flow, the datasheet, and the planted faults that belong to those parts. `signoff run` therefore ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`, and this release is not signed off.
+
+One design budget that is not a row of the specification is open: the sampled charge lags the input by 0.43 ns at ss_cold and mid-rail (`benches/blocks/switches.sp`), against the 0.3 ns the plan allows. The sine bench meets function at every corner with that lag.
 
 ## Documents
 
