@@ -12,7 +12,7 @@ from meldflash import raw
 from meldflash.raw import RawFileError
 
 CASES = Path(__file__).resolve().parent / "cases"
-ASCII = CASES / "small_ascii.raw"
+ASCII = CASES / "small_ascii_raw.txt"
 
 
 @pytest.fixture(scope="module")
@@ -67,7 +67,7 @@ def test_ascii_complex_values():
 
 def test_garbled_header_raises():
     with pytest.raises(RawFileError, match="No. Variables"):
-        raw.read(CASES / "garbled.raw")
+        raw.read(CASES / "garbled_raw.txt")
 
 
 def test_missing_file_raises(tmp_path):
