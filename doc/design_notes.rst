@@ -90,7 +90,7 @@ Clock phase order
    NAND directly made it slow under its 350 fF load and pushed p1e out to 0.82 ns.
    The kept generator has p1e two stages after clk (0.31 ns at ss_cold) and p1eb
    three, and the bottom-plate switches follow 0.36 ns after the later of the two
-   (``benches/blocks/clockgen.sp``). clk to strobe is 3.59 ns at ss_cold.
+   (``benches/blocks/clockgen.sp``). clk to strobe was then 3.59 ns at ss_cold.
 
 SR latch against the common-mode rise
    A high-trip inverter cannot put its trip point above about 0.85 V at 1.71 V, and
@@ -138,8 +138,9 @@ Preamp noise
    With no integration capacitance, fp and fn fell to mid-supply 0.24 ns after
    strobe, and the noise estimate was 1.72 mV at tt, over the 1.5 mV limit (noise
    bench by hand). A 20 fF MIM unit on each of fp and fn stretches the integration
-   to 0.71 ns and gives 1.04 mV at 27 C and 1.07 mV at 85 C (``signoff sim ... noise``).
-   The 0.8 mV stretch row needs about twice that capacitance.
+   to 0.71 ns and gave 1.04 mV at 27 C and 1.07 mV at 85 C with the first 4/0.75 pair
+   (``signoff sim ... noise``). With the 8/0.75 pair the clean-clone CI run gives
+   0.98 mV and 1.02 mV. The 0.8 mV stretch row needs about twice the capacitance.
 
 CPU time
 --------
@@ -161,4 +162,5 @@ took 27.9 minutes and 8,017 s of CPU (134 CPU minutes), with 4.2 to 4.8 s a
 conversion in the unguarded coarse ramp and 6.4 to 6.7 s in the guarded fine
 ramp. The third run, with the guard in the coarse pass too, took 31.5 minutes and
 8,966 s of CPU (149 CPU minutes), and a guarded conversion took 6.2 to 7.8 s under
-that load.
+that load. The last run, on the release, took 30.1 minutes and 8,618 s of
+CPU (144 CPU minutes) and gave the same figures.

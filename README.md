@@ -52,7 +52,7 @@ The ramp's thresholds, each the mean of the upward and downward fine crossings, 
 | +225 mV (d4) | +223.25 mV | +222.75 mV | +223.75 mV |
 | +375 mV (d5) | +372.25 mV | +371.25 mV | +373.25 mV |
 
-The whole CI run (`.ci/run` on a clean clone, 8 cores) took 31.5 minutes and 149 CPU minutes.
+The whole CI run (`.ci/run` on a clean clone, 8 cores) took 30.1 minutes and 144 CPU minutes.
 
 ## Ports
 
