@@ -31,7 +31,7 @@ Vstrobe strobe 0 0
 Xtrack vinp vinn vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe dtrack vdd 0 flash_channel_p75
 Cdtrack dtrack 0 50f
 
-* the same channel converting 10 mV above its threshold, for the attenuation and T_int
+* the same channel converting 15 mV above its threshold, for the attenuation and T_int
 Vcp cvinp_source 0 0.905
 Vcn cvinn_source 0 0.815
 Rcp cvinp_source cvinp 200
