@@ -1,5 +1,9 @@
 * meldflash six channels with their own inputs
 
+* KLU solves the extracted comparators' matrices about 1.6 times faster than the
+* default sparse solver. It must stay out of .noise decks, which it breaks.
+.option klu
+
 * supply, references and vcm ramp up together from 0 V
 Vdd vdd 0 pwl(0 0 100n {vdd})
 Vrefp vrefp_source 0 pwl(0 0 100n 1.2)
@@ -16,17 +20,20 @@ Vclk clk_source 0 pulse({vdd} 0 200n 100p 100p 49.9n 100n {clock_cycles})
 Rclk clk_source clk 50
 Xclockgen clk p1 p1b p1e p1eb p2 p2b strobe vdd 0 flash_clockgen
 
-* one differential input for each channel, 200 ohm and 1 pF at each pin; the level
-* sources are set by alter, and the step sources add a waveform where a bench needs one
+* one differential input for each channel, 200 ohm and 1 pF at each pin, with a meter
+* between the pin and the channel. The level sources ramp with the supply to the level
+* that a bench sets by alter, and the step sources add a waveform where a bench needs one.
 .subckt flash_bench_input vinp vinn
-Vp level_p 0 0.9
-Vn level_n 0 0.9
+Vp level_p 0 pwl(0 0 100n 0.9)
+Vn level_n 0 pwl(0 0 100n 0.9)
 Vstepp source_p level_p pwl(0 0 1 0)
 Vstepn source_n level_n pwl(0 0 1 0)
-Rp source_p vinp 200
-Rn source_n vinn 200
-Cp vinp 0 1p
-Cn vinn 0 1p
+Rp source_p pin_p 200
+Rn source_n pin_n 200
+Cp pin_p 0 1p
+Cn pin_n 0 1p
+Vmeterp pin_p vinp 0
+Vmetern pin_n vinn 0
 .ends flash_bench_input
 Xin0 vinp0 vinn0 flash_bench_input
 Xin1 vinp1 vinn1 flash_bench_input

@@ -1,5 +1,9 @@
 * meldflash whole-circuit fixture
 
+* KLU solves the extracted comparators' matrices about 1.6 times faster than the
+* default sparse solver. It must stay out of .noise decks, which it breaks.
+.option klu
+
 * supply, references and vcm ramp up together from 0 V
 Vdd vdd 0 pwl(0 0 100n {vdd})
 Vrefp vrefp_source 0 pwl(0 0 100n 1.2)
@@ -16,13 +20,17 @@ Vclk clk_source 0 pulse({vdd} 0 200n 100p 100p 49.9n 100n {clock_cycles})
 Rclk clk_source clk 50
 
 * input pins: 200 ohm sources and the next stage's 1 pF
+* Every bench ramps its input sources with the supply, because an input held above
+* a supply still at 0 V forward-biases the input switches' wells.
 Rinp vinp_source vinp 200
 Rinn vinn_source vinn 200
 Cinp vinp 0 1p
 Cinn vinn 0 1p
 
-* sub-ADC and the switch drivers of the next stage
-Xflash vinp vinn vrefp vrefn vcm clk d0 d1 d2 d3 d4 d5 vdd 0 flash
+* sub-ADC, with meters on its input pins, and the switch drivers of the next stage
+Vinp_meter vinp vinp_flash 0
+Vinn_meter vinn vinn_flash 0
+Xflash vinp_flash vinn_flash vrefp vrefn vcm clk d0 d1 d2 d3 d4 d5 vdd 0 flash
 Cd0 d0 0 50f
 Cd1 d1 0 50f
 Cd2 d2 0 50f

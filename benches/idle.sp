@@ -4,8 +4,8 @@
 .param clock_cycles=10
 
 * inputs at mid-scale
-Vinp vinp_source 0 0.9
-Vinn vinn_source 0 0.9
+Vinp vinp_source 0 pwl(0 0 100n 0.9)
+Vinn vinn_source 0 pwl(0 0 100n 0.9)
 
 * Ten conversions end with clk rising at 1150 ns. The current is averaged over the
 * last 1 us of a 2 us hold, and over each half of it, so that charge still settling shows.

@@ -5,7 +5,9 @@
 
 * The figure is an estimate: ngspice devices are silent in transient, so the sampled
 * kT/C noise and the preamp's integrated noise come from .noise runs and are referred
-* to the input through the array's attenuation, measured on a conversion.
+* to the input through the array's attenuation, measured on a conversion. It leaves out
+* the latch's noise referred through the preamp's gain and the reference switches'
+* noise on the floating top plates at strobe.
 
 * sampling network of the +75 mV channel, held in track
 Vsp vinp_source 0 0.9 ac 1
@@ -44,11 +46,14 @@ Xclockgen clk cp1 cp1b cp1e cp1eb cp2 cp2b cstrobe vdd 0 flash_clockgen
 Xconvert cvinp cvinn vrefp vrefn vcm cp1 cp1b cp1e cp1eb cp2 cp2b cstrobe dconvert vdd 0 flash_channel_p75
 Cdconvert dconvert 0 50f
 
-* preamp alone, strobe at a level that holds fp and fn near mid-supply
+* preamp alone, strobe at a level that holds fp and fn near mid-supply, with the
+* estimated wire of fp and fn to the latch
 Vpin pin 0 0.87 ac 1
 Vpinn pinn 0 0.87
 Vpstrobe pstrobe 0 0.9
 Xpreamp pin pinn pstrobe pfp pfn vdd 0 flash_preamp
+Cw_pfp pfp 0 2f
+Cw_pfn pfn 0 2f
 
 .control
 let top_noise = 0
@@ -91,6 +96,7 @@ let noise_mv = 1000 * sqrt(top_noise^2 + preamp_noise^2) / alpha
 let ktc_mv = 1000 * top_noise / alpha
 let preamp_mv = 1000 * preamp_noise / alpha
 let t_int_ns = t_int * 1e9
+echo "noise: a .noise estimate of sampled kT/C and the preamp; the latch and the reference switches at strobe are left out"
 echo "noise_mv = $&noise_mv"
 echo "ktc_mv = $&ktc_mv"
 echo "preamp_mv = $&preamp_mv"

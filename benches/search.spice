@@ -17,29 +17,29 @@ while pass < 8
 
   * set each channel's input to the middle of its bracket
   let const.x = 0.9 + const.mid[0] / 2
-  alter v.xin0.vp dc = $&const.x
+  alter @v.xin0.vp[pwl] = [ 0 0 100n $&const.x ]
   let const.x = 0.9 - const.mid[0] / 2
-  alter v.xin0.vn dc = $&const.x
+  alter @v.xin0.vn[pwl] = [ 0 0 100n $&const.x ]
   let const.x = 0.9 + const.mid[1] / 2
-  alter v.xin1.vp dc = $&const.x
+  alter @v.xin1.vp[pwl] = [ 0 0 100n $&const.x ]
   let const.x = 0.9 - const.mid[1] / 2
-  alter v.xin1.vn dc = $&const.x
+  alter @v.xin1.vn[pwl] = [ 0 0 100n $&const.x ]
   let const.x = 0.9 + const.mid[2] / 2
-  alter v.xin2.vp dc = $&const.x
+  alter @v.xin2.vp[pwl] = [ 0 0 100n $&const.x ]
   let const.x = 0.9 - const.mid[2] / 2
-  alter v.xin2.vn dc = $&const.x
+  alter @v.xin2.vn[pwl] = [ 0 0 100n $&const.x ]
   let const.x = 0.9 + const.mid[3] / 2
-  alter v.xin3.vp dc = $&const.x
+  alter @v.xin3.vp[pwl] = [ 0 0 100n $&const.x ]
   let const.x = 0.9 - const.mid[3] / 2
-  alter v.xin3.vn dc = $&const.x
+  alter @v.xin3.vn[pwl] = [ 0 0 100n $&const.x ]
   let const.x = 0.9 + const.mid[4] / 2
-  alter v.xin4.vp dc = $&const.x
+  alter @v.xin4.vp[pwl] = [ 0 0 100n $&const.x ]
   let const.x = 0.9 - const.mid[4] / 2
-  alter v.xin4.vn dc = $&const.x
+  alter @v.xin4.vn[pwl] = [ 0 0 100n $&const.x ]
   let const.x = 0.9 + const.mid[5] / 2
-  alter v.xin5.vp dc = $&const.x
+  alter @v.xin5.vp[pwl] = [ 0 0 100n $&const.x ]
   let const.x = 0.9 - const.mid[5] / 2
-  alter v.xin5.vn dc = $&const.x
+  alter @v.xin5.vn[pwl] = [ 0 0 100n $&const.x ]
 
   * convert and read every d before clk rises again
   tran 10n 252n

@@ -2,12 +2,16 @@
 .include ../circuits/flash.spice
 .include fixture.spice
 
-* 590 mV peak differential at 4.84375 MHz (31/64 of the clock); the source phase of 24.12
-* degrees at t = 0 puts the first judged sampling edge (400 ns) at 1.7 degrees
-Vinp vinp_source 0 sin(0.9 0.295 4.84375meg 0 0 24.12)
-Vinn vinn_source 0 sin(0.9 0.295 4.84375meg 0 0 204.12)
+* 590 mV peak differential at 4.84375 MHz (31/64 of the clock). The sine starts at
+* 100 ns with a source phase of 198.495 degrees, which puts the first judged sampling
+* edge (400 ns) at 1.7 degrees, and a series ramp brings each pin up with the supply.
+Vinp vinp_sine 0 sin(0.9 0.295 4.84375meg 100n 0 198.495)
+Vinp_start vinp_source vinp_sine pwl(0 -0.806420 100n 0)
+Vinn vinn_sine 0 sin(0.9 0.295 4.84375meg 100n 0 18.495)
+Vinn_start vinn_source vinn_sine pwl(0 -0.993580 100n 0)
 
-.save v(clk) v(vdd) v(vinp) v(vinn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd) i(vrefp) i(vrefn)
+.save v(clk) v(vdd) v(vinp) v(vinn) v(xflash.p1e) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+.save i(vdd) i(vrefp) i(vrefn) i(vinp_meter) i(vinn_meter)
 .tran 10n 6.8u
 
 * supply power and reference charge over the 64 judged conversions

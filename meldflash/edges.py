@@ -4,7 +4,7 @@ import numpy as np
 
 from meldflash.errors import DecisionError
 
-__all__ = ["DecisionError", "bits_at", "crossings", "value_at"]
+__all__ = ["DecisionError", "bits_at", "crossings", "following", "value_at"]
 
 DIRECTIONS = ("rising", "falling", "both")
 
@@ -77,3 +77,23 @@ def bits_at(time, trace, instants, vdd, margin=0.1):
                             f"{margin * vdd:.4g} V and "
                             f"{(1 - margin) * vdd:.4g} V")
     return high.astype(int)
+
+
+def following(starts, candidates, window):
+    """For each start, the first candidate after it and within window seconds."""
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    candidates = np.sort(np.asarray(candidates, dtype=float))
+    if not window > 0:
+        raise ValueError(f"window must be positive, got {window}")
+    index = np.searchsorted(candidates, starts, side="right")
+    if np.any(index >= len(candidates)):
+        missing = starts[index >= len(candidates)][0]
+        raise ValueError(f"no edge follows {missing:.6g} s")
+    found = candidates[index]
+    late = found - starts > window
+    if np.any(late):
+        first = np.flatnonzero(late)[0]
+        raise ValueError(f"the edge after {starts[first]:.6g} s comes "
+                         f"{(found[first] - starts[first]) * 1e9:.3g} ns later, "
+                         f"beyond {window * 1e9:.3g} ns")
+    return found

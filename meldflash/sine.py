@@ -2,7 +2,7 @@
 
 import numpy as np
 
-__all__ = ["THRESHOLDS", "ideal_code", "judge", "stage_code", "tone"]
+__all__ = ["THRESHOLDS", "charges", "ideal_code", "judge", "stage_code", "tone"]
 
 THRESHOLDS = (-0.375, -0.225, -0.075, 0.075, 0.225, 0.375)
 
@@ -54,3 +54,28 @@ def tone(time, amplitude, frequency, phase):
     """Sine of the given amplitude, frequency (Hz) and phase (rad)."""
     time = np.asarray(time, dtype=float)
     return amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def charges(time, current, bounds):
+    """Charge of current between each pair of successive bounds, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape:
+        raise ValueError(f"time and current must be 1-D of equal length, "
+                         f"got {time.shape} and {current.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise ValueError("time or current holds nan or inf")
+    if len(bounds) < 2 or np.any(np.diff(bounds) <= 0):
+        raise ValueError("bounds must be at least two increasing instants")
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise ValueError("bounds lie outside the trace")
+
+    # integrate up to every sample and every bound, then difference at the bounds
+    steps = np.diff(time) * (current[1:] + current[:-1]) / 2
+    running = np.concatenate([[0.0], np.cumsum(steps)])
+    index = np.clip(np.searchsorted(time, bounds, side="right") - 1, 0, len(time) - 2)
+    fraction = bounds - time[index]
+    slope = (current[index + 1] - current[index]) / (time[index + 1] - time[index])
+    at_bounds = running[index] + fraction * (current[index] + fraction * slope / 2)
+    return np.diff(at_bounds)

@@ -61,3 +61,29 @@ def test_tone():
                        [0.0, 0.45, 0.0], atol=1e-12)
     assert np.allclose(sine.tone(time, 0.45, frequency, math.pi / 2),
                        [0.45, 0.0, -0.45], atol=1e-12)
+
+
+def test_charges_of_a_ramp():
+    time = np.linspace(0.0, 4e-9, 9)
+    current = 1e-3 * time / 4e-9
+    found = sine.charges(time, current, [0.0, 2e-9, 4e-9])
+    assert np.allclose(found, [0.5e-12, 1.5e-12], rtol=1e-9)
+
+
+def test_charges_between_samples():
+    time = np.array([0.0, 1e-9, 2e-9])
+    current = np.array([1e-3, 1e-3, -1e-3])
+    found = sine.charges(time, current, [0.5e-9, 1.5e-9, 2e-9])
+    assert np.allclose(found, [0.75e-12, -0.25e-12], rtol=1e-9, atol=0)
+
+
+def test_charges_rejects_bad_input():
+    time = np.linspace(0.0, 1e-9, 5)
+    with pytest.raises(ValueError):
+        sine.charges(time, np.zeros(4), [0.0, 1e-9])
+    with pytest.raises(ValueError):
+        sine.charges(time, np.zeros(5), [1e-9, 0.0])
+    with pytest.raises(ValueError):
+        sine.charges(time, np.zeros(5), [0.0, 2e-9])
+    with pytest.raises(ValueError):
+        sine.charges(time, np.full(5, math.nan), [0.0, 1e-9])
