@@ -1,0 +1,47 @@
+* meldflash comparator wire and well loads
+
+* load the wires of the array and the preamp, which the schematics leave out
+.subckt flash_comparator_wires bot_p0 bot_p1 bot_p2 bot_p3 bot_p4 bot_p5 bot_p6 bot_p7
++ bot_n0 bot_n1 bot_n2 bot_n3 bot_n4 bot_n5 bot_n6 bot_n7 top_p top_n fp fn vss
+
+* bottom plates to the substrate
+Cbot_p0 bot_p0 vss 1.5f
+Cbot_p1 bot_p1 vss 1.5f
+Cbot_p2 bot_p2 vss 1.5f
+Cbot_p3 bot_p3 vss 1.5f
+Cbot_p4 bot_p4 vss 1.5f
+Cbot_p5 bot_p5 vss 1.5f
+Cbot_p6 bot_p6 vss 1.5f
+Cbot_p7 bot_p7 vss 1.5f
+Cbot_n0 bot_n0 vss 1.5f
+Cbot_n1 bot_n1 vss 1.5f
+Cbot_n2 bot_n2 vss 1.5f
+Cbot_n3 bot_n3 vss 1.5f
+Cbot_n4 bot_n4 vss 1.5f
+Cbot_n5 bot_n5 vss 1.5f
+Cbot_n6 bot_n6 vss 1.5f
+Cbot_n7 bot_n7 vss 1.5f
+
+* top plates to the preamp
+Ctop_p top_p vss 8f
+Ctop_n top_n vss 8f
+
+* preamp outputs to the latch
+Cfp fp vss 2f
+Cfn fn vss 2f
+.ends flash_comparator_wires
+
+* load the array's switched wells at the kit's junction figures
+* Magic extracts the p-well to deep n-well junction as a linear capacitor about three
+* times lighter than the kit's 0.39 fF/um^2 and 0.37 fF/um, so these stay in every
+* bench of the array after the layout exists. The drawn pwell_p and pwell_n are each
+* 91 um^2 with 60 um of edge, and pwell_top 31 um^2 with 25 um. The n-wells take the
+* extracted figures of the drawing.
+.subckt flash_array_wells pwell_p nwell_p pwell_n nwell_n pwell_top nwell_top vdd vss
+Cpwell_p pwell_p vdd 58f
+Cpwell_n pwell_n vdd 58f
+Cpwell_top pwell_top vdd 21f
+Cnwell_p nwell_p vss 23f
+Cnwell_n nwell_n vss 23f
+Cnwell_top nwell_top vss 8f
+.ends flash_array_wells
