@@ -1,4 +1,4 @@
-"""Whole-circuit thresholds from a coarse and a fine staircase."""
+"""Whole-circuit thresholds from a six-channel search and fine staircases."""
 
 import sys
 
@@ -6,11 +6,13 @@ import numpy as np
 
 from meldflash import spice, threshold
 
-COARSE_STEP = 6e-3
-COARSE_SPAN = 30e-3
 FINE_STEP = 0.5e-3
-FINE_SPAN = 4e-3
+FINE_SPAN = 3e-3
 RETURN_SPAN = 2e-3
+
+# channels that share one whole-circuit run: three runs go side by side, which cuts the
+# bench's serial path to a third and leaves its CPU time as it was
+GROUPS = ((0, 1), (2, 3), (4, 5))
 
 
 def sweep(center, span, step):
@@ -18,46 +20,58 @@ def sweep(center, span, step):
     return center - span + step * np.arange(count)
 
 
-def convert(name, inputs, vdd):
-    """Convert every input once, after one dummy conversion at the first, and return the bits."""
-    values = np.concatenate([inputs[:1], inputs])
-    deck = (spice.head(f"meldflash ramp, {name}") + spice.staircase(values, name)
-            + ".save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)\n" + spice.transient(len(values))
-            + f".control\nrun\nwrite {name}.raw\n.endc\n.end\n")
-    plot, seconds = spice.run(name, deck)
-    print(f"{name}_cpu_s_per_conversion = {seconds / len(values):.2f}")
-    return spice.decisions(plot, len(values), vdd)[1:]
+def convert(name, windows, vdd):
+    """Convert every channel's window, each group of channels in a whole-circuit run of its
+    own, the runs side by side, and return each window's bits, one row a conversion.
+
+    Every run starts with one dummy conversion at its first input.
+    """
+    decks = {}
+    for group in GROUPS:
+        inputs = np.concatenate([windows[channel] for channel in group])
+        values = np.concatenate([inputs[:1], inputs])
+        run = f"{name}_{group[0]}{group[1]}"
+        decks[run] = (spice.head(f"meldflash ramp, {run}") + spice.staircase(values, run)
+                      + ".save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)\n" + spice.transient(len(values))
+                      + f".control\nrun\nwrite {run}.raw\n.endc\n.end\n")
+    plots, seconds = spice.run_together(decks)
+    conversions = sum(len(window) for window in windows) + len(GROUPS)
+    print(f"{name}_cpu_s_per_conversion = {seconds / conversions:.2f}")
+
+    rows = {}
+    for group, (run, plot) in zip(GROUPS, plots.items()):
+        bits = spice.decisions(plot, 1 + sum(len(windows[channel]) for channel in group), vdd)[1:]
+        for channel in group:
+            rows[channel], bits = bits[:len(windows[channel])], bits[len(windows[channel]):]
+    return [rows[channel] for channel in range(len(windows))]
 
 
-def read_sweeps(windows, bits, step):
+def read_sweeps(windows, rows, step):
     """Each channel's crossing in its own window, and the code steps against every sweep."""
-    found, reversals, start = [], 0, 0
-    for channel, window in enumerate(windows):
-        rows = bits[start:start + len(window)]
-        start += len(window)
-        found.append(threshold.find(window, rows[:, channel], step))
-        reversals += threshold.code_reversals(window, rows.sum(axis=1))
+    found, reversals = [], 0
+    for channel, (window, bits) in enumerate(zip(windows, rows)):
+        found.append(threshold.find(window, bits[:, channel], step))
+        reversals += threshold.code_reversals(window, bits.sum(axis=1))
     return found, reversals
 
 
 def main():
     vdd = spice.corner()[3]
 
-    # coarse: 6 mV steps over 60 mV around every ideal threshold, upward
-    windows = [sweep(center, COARSE_SPAN, COARSE_STEP) for center in spice.IDEAL]
-    coarse, reversals = read_sweeps(windows, convert("coarse", np.concatenate(windows), vdd), COARSE_STEP)
-    for name, found in zip(spice.THRESHOLD_NAMES, coarse):
-        print(f"ramp: coarse {name} at {found.value * 1e3:+.1f} mV", file=sys.stderr)
+    # coarse: each channel's threshold from a binary search over +/-40 mV on the six-channel
+    # fixture, where every channel has its own input
+    coarse, bracketed = spice.search("coarse")
+    for name, found, crossed in zip(spice.THRESHOLD_NAMES, coarse, bracketed):
+        print(f"ramp: coarse {name} at {found * 1e3:+.2f} mV{'' if crossed else ', never bracketed'}", file=sys.stderr)
 
-    # fine, upward: 0.5 mV steps over 8 mV around each coarse crossing
-    windows = [sweep(found.value, FINE_SPAN, FINE_STEP) for found in coarse]
-    up, count = read_sweeps(windows, convert("fine_up", np.concatenate(windows), vdd), FINE_STEP)
-    reversals += count
+    # fine, upward: 0.5 mV steps over 6 mV around each coarse threshold, on the whole circuit
+    windows = [sweep(found, FINE_SPAN, FINE_STEP) for found in coarse]
+    up, reversals = read_sweeps(windows, convert("fine_up", windows, vdd), FINE_STEP)
 
     # fine, downward: 0.5 mV steps over 4 mV around each upward crossing, on the upward
     # pass's grid, which holds any hysteresis up to 2 mV and reports more as a miss
     windows = [sweep(found.value + FINE_STEP / 2, RETURN_SPAN, FINE_STEP)[::-1] for found in up]
-    down, count = read_sweeps(windows, convert("fine_down", np.concatenate(windows), vdd), FINE_STEP)
+    down, count = read_sweeps(windows, convert("fine_down", windows, vdd), FINE_STEP)
     reversals += count
     found = [(rising.value + falling.value) / 2 for rising, falling in zip(up, down)]
     hysteresis = [rising.value - falling.value for rising, falling in zip(up, down)]
@@ -74,9 +88,9 @@ def main():
     print(f"hysteresis_mv = {max(abs(value) for value in hysteresis) * 1e3:.3f}")
     print(f"nonmonotonic_steps = {reversals}")
 
-    # The fine windows are narrower than the threshold limit, so a sweep that never
-    # crosses is counted here, and its own row fails, whatever the threshold figures say.
-    print(f"uncrossed = {sum(not found.crossed for found in coarse + up + down)}")
+    # The fine windows are narrower than the threshold limit, so a search or a sweep that
+    # never crosses is counted here, and its own row fails, whatever the threshold figures say.
+    print(f"uncrossed = {int(np.sum(~bracketed)) + sum(not found.crossed for found in up + down)}")
 
 
 if __name__ == "__main__":

@@ -18,6 +18,7 @@ IDEAL = np.array([-0.375, -0.225, -0.075, 0.075, 0.225, 0.375])
 # the fixture's clock: sampling ends 200 ns after the supply starts, then every period
 PERIOD = 100e-9
 FIRST_EDGE = 200.05e-9
+RESULT = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|failed!", re.I | re.M)
 
 
@@ -34,45 +35,107 @@ def corner():
         raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
 
 
-def head(title):
-    """Title, models, cells and the time-step guard.
+WHOLE = (("flash.spice",), "fixture.spice")
+CHANNELS = (("flash_clockgen.spice", "flash_channels.spice"), "channels_fixture.spice")
+
+
+def head(title, fixture=WHOLE):
+    """Title, models, cells, a fixture and the time-step guard.
 
     The signed-off cells come first, because ngspice keeps a subcircuit's first definition.
     """
     _, netlist, header, _ = corner()
+    circuits, bench = fixture
     return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
-                      f'.include "{ROOT}/circuits/flash.spice"', f'.include "{ROOT}/benches/fixture.spice"',
-                      f'.include "{ROOT}/benches/guard.spice"', ""])
+                      *(f'.include "{ROOT}/circuits/{name}"' for name in circuits),
+                      f'.include "{ROOT}/benches/{bench}"', f'.include "{ROOT}/benches/guard.spice"', ""])
 
 
 def run(name, deck):
     """Run one deck in the run folder and return its raw file's plot."""
+    plots, seconds = run_together({name: deck})
+    return plots[name], seconds
+
+
+def run_together(decks):
+    """Run several decks side by side, one ngspice process each, and return their plots.
+
+    Returns the plots by name and the CPU seconds of all the processes together.
+    """
+    _, seconds = logs_together(decks)
     folder = corner()[0]
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
+    print(f"{', '.join(decks)}: ngspice finished in {seconds:.0f} s of CPU", file=sys.stderr)
+    return {name: raw.read(folder / f"{name}.raw") for name in decks}, seconds
+
+
+def run_log(name, deck):
+    """Run one deck in the run folder and return its log and CPU seconds."""
+    logs, seconds = logs_together({name: deck})
+    return logs[name], seconds
+
+
+def logs_together(decks):
+    """Run several decks side by side and return their logs and the CPU seconds of all.
+
+    Every process is waited for before any failure is raised, so none is left running.
+    """
+    folder = corner()[0]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
+    started = {}
+    for name, deck in decks.items():
+        (folder / f"{name}.sp").write_text(deck)
+        started[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True,
+                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    logs, failures = {}, []
+    for name, process in started.items():
+        log = process.communicate()[0]
+        (folder / f"{name}.log").write_text(log)
+        logs[name] = log
         found = ERROR.search(log)
-        raise SimulationError(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {folder / (name + '.log')}")
+        if process.returncode != 0 or found:
+            failures.append(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {process.returncode}'});"
+                            f" see {folder / (name + '.log')}")
+    if failures:
+        raise SimulationError("; ".join(failures))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"{name}: ngspice finished in {seconds:.0f} s of CPU", file=sys.stderr)
-    return raw.read(folder / f"{name}.raw"), seconds
+    return logs, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def search(name):
+    """Thresholds of the six channels, each from a binary search with its own input.
+
+    Returns the thresholds in volts and whether each search bracketed its threshold.
+    """
+    deck = (head(f"meldflash six-channel search, {name}", CHANNELS)
+            + f'.include "{ROOT}/benches/search.spice"\n'
+            + ".control\nlet found = (lo + hi) / 2\nlet crossed = (seen_low gt 0) and (seen_high gt 0)\n"
+            + "".join(f"let x = found[{k}]\necho \"found{k} = $&x\"\nlet x = crossed[{k}]\necho \"crossed{k} = $&x\"\n"
+                      for k in range(6))
+            + ".endc\n.end\n")
+    log, seconds = run_log(name, deck)
+    values = dict(RESULT.findall(log))
+    try:
+        found = np.array([float(values[f"found{k}"]) for k in range(6)])
+        crossed = np.array([float(values[f"crossed{k}"]) > 0.5 for k in range(6)])
+    except KeyError as missing:
+        raise SimulationError(f"{name}: the search printed no {missing}; see {corner()[0] / (name + '.log')}") from None
+    print(f"{name}: {seconds:.0f} s of CPU", file=sys.stderr)
+    return found, crossed
 
 
 def staircase(values, name):
-    """PWL sources that hold values[k] for conversion k, changing 45 ns before each sampling edge."""
+    """PWL sources that hold values[k] for conversion k, changing 45 ns before each sampling edge.
+
+    Both pins ramp up with the fixture's supply over the first 100 ns.
+    """
     points_p, points_n = [], []
     for index, value in enumerate(values):
         start = FIRST_EDGE + index * PERIOD - 45e-9
         for when, level in ((start, values[index - 1] if index else value), (start + 1e-9, value)):
             points_p.append(f"{when:.4e} {0.9 + level / 2:.6f}")
             points_n.append(f"{when:.4e} {0.9 - level / 2:.6f}")
-    return (f"Vinp vinp_source 0 pwl(0 {0.9 + values[0] / 2:.6f} {' '.join(points_p)})\n"
-            f"Vinn vinn_source 0 pwl(0 {0.9 - values[0] / 2:.6f} {' '.join(points_n)})\n")
+    return (f"Vinp vinp_source 0 pwl(0 0 1.0000e-07 {0.9 + values[0] / 2:.6f} {' '.join(points_p)})\n"
+            f"Vinn vinn_source 0 pwl(0 0 1.0000e-07 {0.9 - values[0] / 2:.6f} {' '.join(points_n)})\n")
 
 
 def transient(conversions):

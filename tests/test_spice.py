@@ -62,3 +62,14 @@ def test_staircase_holds_each_value_across_its_sampling_edge():
         edge = spice.FIRST_EDGE + index * spice.PERIOD
         assert np.interp(edge, times, levels) == pytest.approx(0.9 + value / 2)
         assert np.interp(edge - 40e-9, times, levels) == pytest.approx(0.9 + value / 2)
+
+
+def test_staircase_ramps_with_the_supply():
+    cards = spice.staircase([0.2, -0.1], "test")
+    for pin, level in (("vinp", 1.0), ("vinn", 0.8)):
+        points = re.search(rf"V{pin[1:]} {pin}_source 0 pwl\((.*)\)", cards)[1].split()
+        times = np.array([float(word) for word in points[0::2]])
+        levels = np.array([float(word) for word in points[1::2]])
+        assert levels[0] == 0.0 and times[0] == 0.0
+        assert np.interp(50e-9, times, levels) == pytest.approx(level / 2)
+        assert np.interp(100e-9, times, levels) == pytest.approx(level)
