@@ -47,13 +47,13 @@ Xconvert cvinp cvinn vrefp vrefn vcm cp1 cp1b cp1e cp1eb cp2 cp2b cstrobe dconve
 Cdconvert dconvert 0 50f
 
 * preamp alone, strobe at a level that holds fp and fn near mid-supply, with the
-* estimated wire of fp and fn to the latch
+* extracted wire of fp and fn in the drawn comparator
 Vpin pin 0 0.87 ac 1
 Vpinn pinn 0 0.87
 Vpstrobe pstrobe 0 0.9
 Xpreamp pin pinn pstrobe pfp pfn vdd 0 flash_preamp
-Cw_pfp pfp 0 2f
-Cw_pfn pfn 0 2f
+Cw_pfp pfp 0 11f
+Cw_pfn pfn 0 11f
 
 .control
 let top_noise = 0

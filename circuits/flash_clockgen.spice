@@ -56,11 +56,11 @@ Xdrv2_b p2_x p2 vdd vss flash_clockgen_inv wn=5 wp=10              $ 96 referenc
 Xdrv2b p2_int p2b vdd vss flash_clockgen_inv wn=8 wp=16           $ 96 reference-switch PMOS gates and wire, 1.1 pF
 
 * strobe delay, about 1.8 ns after p2 for the references and top plates to settle
-Xdlys_a p2 ds1 vdd vss flash_clockgen_inv lengthn=0.8 lengthp=0.8   $ l=0.8: strobe follows the top plates settling to 0.5 mV with fast transistors and slow capacitors
-Xdlys_b ds1 ds2 vdd vss flash_clockgen_inv lengthn=0.8 lengthp=0.8
-Xdlys_c ds2 ds3 vdd vss flash_clockgen_inv lengthn=0.8 lengthp=0.8
-Xdlys_d ds3 ds4 vdd vss flash_clockgen_inv lengthn=0.8 lengthp=0.8
-Xdlys_e ds4 p2late_b vdd vss flash_clockgen_inv lengthn=0.8 lengthp=0.8
+Xdlys_a p2 ds1 vdd vss flash_clockgen_inv lengthn=0.9 lengthp=0.9   $ l=0.9: strobe follows the top plates settling to 0.5 mV with fast transistors and slow capacitors
+Xdlys_b ds1 ds2 vdd vss flash_clockgen_inv lengthn=0.9 lengthp=0.9
+Xdlys_c ds2 ds3 vdd vss flash_clockgen_inv lengthn=0.9 lengthp=0.9
+Xdlys_d ds3 ds4 vdd vss flash_clockgen_inv lengthn=0.9 lengthp=0.9
+Xdlys_e ds4 p2late_b vdd vss flash_clockgen_inv lengthn=0.9 lengthp=0.9
 
 * strobe: falls three stages after clkt rises
 Xnors clkt p2late_b strobe_int vdd vss flash_clockgen_nor wn=0.42 wp=1.68

@@ -15,7 +15,6 @@ Xpreamp top_n top_p strobe fp fn vdd vss flash_preamp
 * local strobe inverter
 XMSn strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSp strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ l=0.2 against leakage at ff_hot
-Cw_strobe_b strobe_b vss 2f    $ estimated wire to the latch tail
 
 * regeneration and output
 Xlatch fp fn strobe_b outp outn vdd vss flash_latch

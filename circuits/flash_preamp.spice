@@ -23,8 +23,4 @@ XCfp fp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * matched to XCfp
 XCfn fn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* estimated wire of fp and fn to the latch
-Cw_fp fp vss 2f
-Cw_fn fn vss 2f
-
 .ends flash_preamp

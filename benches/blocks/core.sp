@@ -47,12 +47,12 @@ Xpreamp inp inn strobe fp fn vdd vss flash_preamp
 Xlatch fp fn strobe_b outp outn vdd vss flash_latch
 Xsr outp outn q vdd vss flash_srlatch
 
-* estimated wire loads, which the sub-block schematics no longer carry
-Cw_fp fp vss 2f
-Cw_fn fn vss 2f
-Cw_outp outp vss 2f
-Cw_outn outn vss 2f
-Cw_strobe_b strobe_b vss 2f
+* wire loads of the drawn comparator, extracted, which the sub-block schematics leave out
+Cw_fp fp vss 11f
+Cw_fn fn vss 11f
+Cw_outp outp vss 15f
+Cw_outn outn vss 15f
+Cw_strobe_b strobe_b vss 4f
 Cw_q q vss 10f
 
 * switch drivers on q
