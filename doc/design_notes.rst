@@ -1,10 +1,18 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level cut was built, with its
-cause and the fix. Figures name the run that gave them. Block benches in
-``benches/blocks`` are run by hand with ngspice (``make blocks``), and the sign-off
-benches with ``signoff sim signoff/flash.toml BENCH --corner tt``.
+Each entry is a failure met while the design was built, with its cause and the fix.
+Figures name the run that gave them. The block benches in ``benches/blocks`` (clock
+generator, comparator core, array and top-plate settling) are judged by
+``signoff/blocks.toml`` at five corners that cross the specification's process,
+supply and temperature ranges (``make blocks``, or ``signoff sim signoff/blocks.toml
+BENCH --corner NAME`` while working). The sign-off benches are run with ``signoff
+sim signoff/flash.toml BENCH --corner tt``.
+
+The block corners are ss_hot (ss, 85 C, 1.71 V, resistors and capacitors high),
+ff_hot_lowv (ff, 85 C, 1.71 V, low), ff_cold_slowrc (ff, -20 C, 1.89 V, high), and
+sf_lowv and fs_lowv (1.71 V, typical resistors and capacitors), which are run at both
+-20 C and 85 C.
 
 Simulation set-up
 -----------------
@@ -26,7 +34,10 @@ Control-language traps
    search wrote its decisions to a file named ``half`` and compared nothing. The
    searches use ``gt`` and ``eq``. ``compose`` reads ``-0.375 -0.225`` as one
    difference, so negative values are put in parentheses, and ``$&vector[index]``
-   is not substituted, so an element is copied to a scalar first.
+   is not substituted, so an element is copied to a scalar first. A ``let`` whose
+   right side fails leaves its vector as it was, and the deck runs on. The core
+   bench therefore starts every cycle's glitch and decision counts at -1, which
+   fails both rows, so a count that could not be computed never reads as 0.
 
 Measures evaluated twice
    In the first sine bench, ``.meas`` cards with a ``param`` expression printed their
@@ -49,6 +60,26 @@ Decisions at the latch's balance point
    3 ns to 7.5 ns after every sampling edge. That costs less than the tighter
    tolerance.
 
+Cells of the block benches
+   A block deck instantiates its cells by name and includes none of them, and
+   ``signoff/blocks.toml`` lists every cell that a deck uses. When the clock generator
+   deck also included ``flash_clockgen.spice``, signoff dropped the deck's copy of
+   ``flash_clockgen`` but kept its copies of the gates inside it (``flash_clockgen_inv``,
+   ``_nand`` and ``_nor``), which ``cells.spice`` holds too, so they were defined twice.
+   A subcircuit that a deck includes and the configuration does not list is run as the
+   deck gives it, and would stay the schematic once a layout exists. A cell that is
+   neither listed nor included stops ngspice with "unknown subckt", and the row fails.
+   The strobe inverter is not a cell of its own, so the core bench repeats its two
+   devices from ``flash_comparator``.
+
+Rows at the skewed corners
+   The sf and fs corners are judged at -20 C and 85 C through a row's ``at``, so every
+   block budget has two rows: one restricted to ss_hot, ff_hot_lowv and ff_cold_slowrc,
+   and one (``_skew``) restricted to sf_lowv and fs_lowv with ``at = {temp = [-20, 85]}``.
+   ``signoff run`` keeps each row to its own corners. ``signoff sim --corner NAME``
+   does not: it runs every row's ``at`` at the corner named, so while you work a fixed
+   corner is also run at -20 C and 85 C, and those extra runs are not sign-off figures.
+
 Coarse ramp without the guard
    To save time the coarse ramp first ran without the guard. In the second full CI
    run it placed the -375 mV crossing at ff_hot between -369 and -363 mV, where the
@@ -58,14 +89,95 @@ Coarse ramp without the guard
    the guard like the fine ones, and the ramp prints the number of sweeps that never
    crossed, which the project row ``ramp_crossed`` holds to 0.
 
+Decisions before the guard
+   With the switched-well array, the delay bench at ff_hot reported 50 ns for the
+   -375 mV channel at +1 mV and the +375 mV channel at -1 mV. Run by hand, the same
+   deck decided both correctly when the transient ran to 552 ns in place of 352 ns,
+   so the decision followed the step sequence again. At ff_hot strobe rises 2.8 ns
+   after clk, before the guard then began at 3 ns. The guard now covers 2 ns to 8 ns
+   after every sampling edge, and the same bench gives 3.64 ns at ff_hot.
+
+Cost of the guard
+   Breakpoints every 100 ps from 2 ns to 8 ns cost 4.5 s of CPU a whole-circuit
+   conversion (10.8 s against 6.3 s without a guard, eight conversions by hand at tt),
+   because ngspice restarts after each breakpoint with a tenth of the gap and takes
+   about four points to reach the next. The guard is now a 2.2 GHz sine gated to the
+   same window, whose capacitor's truncation error holds the step under 90 ps there
+   (8.6 s a conversion). Both guards gave the same thresholds at ff_hot to within the
+   search's 0.31 mV step.
+
+Solver and the extracted netlist
+   The extracted comparator carries 687 coupling capacitors and draws its wide
+   devices as several fingers, so one whole-circuit conversion of it cost 1.7 times a
+   schematic one (eight conversions by hand at tt: 85 s against 49 s). With
+   ``.option klu`` the same run takes 57 s, and with each device's fingers merged into
+   one device of multiplier m (``make extraction``, ``meldflash/netlist.py``) and the
+   dummies left out, 36 s. Merging keeps every capacitor and every finger's width and
+   diffusion, and the kit's mismatch term takes mult, so the merged device draws the
+   same statistics as its fingers (40 seeds of a 2 x 4/0.75 µm pair by hand: 0.77 %
+   and 0.85 % current sigma). KLU breaks .noise, so the noise bench is the one deck
+   without it.
+
 Post scripts and the package
    The first sine post failed with ``ModuleNotFoundError`` because signoff starts
    posts from the project root with the script's own folder on the path. The
    measurement package is installed (``pip install -e .``, done by ``.ci/run`` in its
    own environment).
 
+Mean currents under the trapezoidal rule
+   The array bench first read 0.46 µA from vrefp over the settled conversion phase at
+   ss_hot, where only leakage flows. Once the step grew to 7 ns, the trapezoidal rule
+   made the reference and input nodes ring by 0.4 mV and their currents by 3 µA from
+   one step to the next, and the mean kept what the last half-period left. With Gear
+   integration (``.options method=gear`` in ``benches/blocks/array.sp``) the same
+   conversion reads 0.004 µA. A 1 ns step limit or a relative tolerance of 1e-4 still
+   left 0.04 to 0.05 µA.
+
+Top-plate settling and the time step
+   Left to itself, ngspice took 0.5 ns steps while the top plates settled, and the
+   strobe slack of the settling bench read 0.74 ns at ss_hot with the trapezoidal rule
+   and 0.81 ns with Gear. With the step held under 20 ps, or a relative tolerance of
+   1e-4 (376 s of CPU), it read 0.61 ns. The bench now has a pulse source whose corners
+   fall every 100 ps from 0.2 ns to 6.2 ns after the judged sampling edge, which gives
+   0.604 ns in 29 s. Note that a pulse of zero width sets no breakpoints, so the guard's
+   pulses are 1 ps wide.
+
+Wells after power-up
+   The supply ramp leaves each switched well where the ramp put it. In the first array
+   run at ss_cold the vinp n-well sat 0.23 V below a 0.6 V input through the first
+   sampling phase, because its connect PMOS is off with 0.6 V on its source and nothing
+   else pulls the well up from 0 V. That forward bias was then read as the first
+   conversion's. The array bench now converts once before its two judged conversions.
+   In steady state the same n-well comes down from vdd and stops 0.22 V above the input,
+   in reverse bias.
+
+Names built in control loops
+   Inside a ``foreach`` loop, ``$channel.xcomparator`` and ``$label_ua`` are read as the
+   variables ``channel.xcomparator`` and ``label_ua``. Braces end the name
+   (``x{$channel}.xcomparator.top_p``, ``{$pin}_{$label}_ua``).
+
+Start of the core bench
+   Once the preamp schematic lost its fp and fn wire loads, so that the core bench
+   carries them once and not twice, the core bench at ff_cold_slowrc started with q at
+   58 mV, not at 0, and the SR latch fell high within 5 ns, before the first strobe. The
+   first decision, at full scale below, pulled q back down, and the bench counted three
+   glitches. The nodeset on the SR latch state does not hold it at that corner. The
+   first cycle now only sets the latch, as every whole-circuit bench does with its
+   dummy conversion, and glitches and decisions are judged from the second cycle on.
+
 Circuits
 --------
+
+Forward-biased switch junctions
+   The first array had the input switches' bodies at the input and the top switches'
+   at vcm. In the sine at ff_hot, vrefn sank 6 to 11.5 µA and vrefp sourced 3 to 6 µA
+   through the conversion at full scale, because p2 put bottom plates 0.6 V from the
+   wells around them. Each well that follows a signal is now switched: an isolated
+   p-well in deep n-well or an n-well connects to the input, or to vcm, through a
+   small switch of its own on p1 or p1e, and to its rail through another on p1b or
+   p1eb. The same sine at ff_hot then drew 0.035 µA from vrefp and 0.13 µA into vrefn
+   over the conversion, and every fixture ramps its inputs with the supply, because a
+   p-well at the input above a deep n-well still at 0 V would conduct at power-up.
 
 PMOS leakage at ff_hot
    A pfet_01v8 at l = 0.15 µm leaks 44 nA/µm at ff_hot with full drain bias, against
@@ -78,11 +190,12 @@ PMOS leakage at ff_hot
 Mid-rail switches at ss_cold
    At ss_cold (1.71 V, -20 C) a transmission gate at 0.9 V with its bodies at the
    rails is nearly off, because both devices carry about 0.8 V of body effect. The
-   6/12 µm top-plate switch measured 17.2 kΩ, a lag of 3.1 ns on the eight units
-   (``benches/blocks/switches.sp``). The top-plate switch has its bodies at vcm and
+   6/12 µm top-plate switch measured 17.2 kΩ, a lag of 3.1 ns on the eight units (an
+   operating point of single switches). The top-plate switch has its bodies at vcm and
    the input switches theirs at the input, each in its own well, which gives
-   1.43 kΩ and 8.7 kΩ and a lag of 0.43 ns. That is still over the 0.3 ns tracking
-   budget, and stays open for the polished cut.
+   1.43 kΩ and 8.7 kΩ and a lag of 0.43 ns, over the 0.3 ns target. Those bodies
+   then forward-biased their junctions while converting, and the switched wells and
+   wider switches that replaced them are described below.
 
 Clock phase order
    With each complement one inverter after its true phase, p1eb rose 0.37 ns after
@@ -91,6 +204,53 @@ Clock phase order
    The kept generator has p1e two stages after clk (0.31 ns at ss_cold) and p1eb
    three, and the bottom-plate switches follow 0.36 ns after the later of the two
    (``benches/blocks/clockgen.sp``). clk to strobe was then 3.59 ns at ss_cold.
+
+Clock drivers for the switched-well array
+   The switched-well array loads each clock line with more gate. Across six channels p1
+   carries 204 µm of NMOS and 24 µm of PMOS gate, p1b 396 µm and 24 µm, p1e 150 µm and
+   12 µm, and p1eb 294 µm and 12 µm. With the drivers sized for the first array, clk to
+   strobe was 4.75 ns at ss_hot against the 4.5 ns budget, and p1eb rose 0.06 ns after
+   p1 fell at sf_lowv and -20 C (``benches/blocks/clockgen.sp``). The p1e and p1eb
+   drivers and their NAND are now twice as wide, and the p1 and p1b drivers and their
+   NAND 1.5 times. The two p2 inverters are twice as wide as well, which takes 0.1 ns
+   out of the p1 to p2 gap (1.1 ns at ss_hot, where 0.2 ns is needed) and so out of clk
+   to strobe. clk to strobe is 4.34 ns at ss_hot and 4.22 ns at ss_cold, and p1eb leads
+   p1 by at least 0.23 ns at every block corner. The strobe delay chain is unchanged.
+   Strobe now follows p2 at half supply 0.17 ns sooner at ss_cold, but the sharper p2
+   edge reaches 90 % of the supply earlier, and the time from there to strobe grew at
+   every locked corner (1.78 to 1.80 ns at ss_cold, 1.40 to 1.45 ns at tt, 1.21 to
+   1.26 ns at ff_hot).
+
+Tracking lag of the switched-well array
+   With the switched wells and 2/4 µm input switches the sampled charge lagged the input
+   pin by 0.318 ns at ss_cold and mid-rail (``signoff sim signoff/flash.toml array
+   --corner ss_cold``), against the 0.3 ns design target. With the top plates tied
+   straight to vcm the lag was 0.188 ns, so the input switches, whose devices have about
+   0.2 V of overdrive at 0.9 V, took some 0.19 ns and the 12/24 µm top switch the rest.
+   The input NMOS is now 3 µm wide, which costs less clock drive than a wider PMOS at
+   l = 0.2 µm, and the same run gives 0.256 ns (0.17 ns at 0.75 V, 0.44 ns at 1.05 V).
+
+Reference PMOS against strobe
+   The settling bench holds the comparators' strobe inputs low, so that no preamp kicks
+   the top plates, and times the last exit of each top-plate difference from 0.5 mV of
+   its final value against strobe. The bottom plates on vrefp settle through the
+   reference PMOS alone, because the NMOS beside it has no drive at 1.2 V, and the PMOS
+   body sits at vdd, 0.5 V to 0.7 V above its source. With 3 µm reference PMOS these
+   plates settled with a time constant of about 0.45 ns at sf_lowv and -20 C, where the
+   kit's continuous models make the PMOS slowest, and strobe rose 0.63 ns before the
+   ±225 mV channels had settled. The reference PMOS is now 5 µm wide, which gives
+   +0.07 ns there. At ff_cold_slowrc, fast transistors at 1.89 V against high
+   capacitors, the wider PMOS moved the slack only from -0.094 ns to -0.082 ns, because
+   the top plates there follow vrefp and vrefn recovering through their 50 Ω sources
+   with a time constant of about 0.19 ns, while the inverter delay to strobe shrinks
+   with the transistors. The strobe delay chain then got l = 0.8 µm in place of
+   0.7 µm (+0.15 ns at ff_cold_slowrc). Once the settling bench carried the drawn
+   bottom plates' wiring, 11 fF each where the schematic had estimated 1.5 fF, strobe
+   came 0.14 ns early at ff_cold_slowrc and 0.16 ns early at sf_lowv and -20 C again.
+   The chain now has l = 0.9 µm, which gives at least +0.12 ns at every block corner
+   and puts clk to strobe at 5.31 ns at ss_hot. The decision budget is therefore split
+   as 5.5 ns from clk to strobe and 2.5 ns from strobe to q (the core takes 1.55 ns at
+   ss_hot), within the 8 ns of the specification.
 
 SR latch against the common-mode rise
    A high-trip inverter cannot put its trip point above about 0.85 V at 1.71 V, and
@@ -134,6 +294,24 @@ SR latch operating point
    showed a false 24.6 µA at tt in the core bench. Every whole-circuit bench starts
    from a supply ramp and converts once before any figure is read.
 
+Threshold sigma on the extracted comparator
+   On the schematic of the switched-well array the sigma bench gave 2.2 to 3.9 mV
+   over 30 samples at tt (``signoff sim -j 3 signoff/flash.toml sigma --corner tt``).
+   With the extracted comparator in every channel it gave 4.6 to 6.7 mV in the first
+   full run, over the 6 mV limit for the +225 mV channel, and 4.7 to 5.8 mV once the
+   layout was balanced. Two things moved it. The drawn top plates carry about 54 fF
+   more than the schematic's, which takes the array's attenuation from 0.77 to 0.61
+   (noise bench, tt), so every offset behind the top plates counts 1.26 times more at
+   the pins. And the latch's offset, referred through the preamp, proved as large as
+   the input pair's. A 10 mV step in series with one gate moved the +375 mV channel's
+   threshold by 14.7 mV for the input pair, 2.2 mV for the latch's PMOS and 2.2 mV for
+   its reset NMOS, and by under 0.3 mV for the latch's NMOS and the top switch
+   (comparator bench on the extracted netlist, tt). With the kit's mismatch that makes
+   about 3.2 mV from the pair, 2.4 mV from the latch PMOS and 3.1 mV from the reset
+   pair, which was drawn as 1.5 µm fingers, where the kit's NMOS mismatch grows
+   steeply. The latch PMOS is now 8 µm wide and the reset NMOS 6 µm, drawn as one
+   finger, which leaves about 1.7 mV from each and puts the estimate at 4.0 mV.
+
 Preamp noise
    With no integration capacitance, fp and fn fell to mid-supply 0.24 ns after
    strobe, and the noise estimate was 1.72 mV at tt, over the 1.5 mV limit (noise
@@ -141,6 +319,184 @@ Preamp noise
    to 0.71 ns and gave 1.04 mV at 27 C and 1.07 mV at 85 C with the first 4/0.75 pair
    (``signoff sim ... noise``). With the 8/0.75 pair the clean-clone CI run gives
    0.98 mV and 1.02 mV. The 0.8 mV stretch row needs about twice the capacitance.
+
+Layout
+------
+
+The comparator is drawn by ``layout/flash_comparator.tcl`` (``make layout``), and
+``signoff run signoff/comparator.toml`` judges it. Each entry below is a failure met
+while it was drawn.
+
+Stale cells in the working folder
+   Magic's load reads NAME.mag from the working folder when it exists, so a script
+   that had saved its cell once drew over the old drawing on its next run, and LVS
+   found ports shorted. The script never saves .mag files and stops when the top
+   cell's .mag exists in the working folder.
+
+Gate contacts off the device origin
+   The kit's MOSFET generator centres the whole drawing on the cell origin. With one
+   gate contact, at the top or the bottom, the gate centre sits 0.155 µm (nfet_01v8)
+   or 0.1775 µm (pfet_01v8) off the origin, and wires drawn to the origin broke
+   met1.2. The script computes each device's offset and places it by its gate centre.
+
+Tap strips
+   The first tap strips had licon and mcon over the whole diffusion (li.5, met1.5,
+   licon.7). Contacts now stop 0.12 µm short of the diffusion ends, li 0.04 µm and
+   metal1 0.06 µm.
+
+Generated n-wells
+   The generator draws its own n-well 0.18 µm beyond the poly of each PMOS. Those
+   wells reached within 0.29 µm of the next row's NMOS diffusion (diff/tap.9) and left
+   notches narrower than 1.27 µm between neighbours (nwell.2a, hvi.5). The painted row
+   wells now cover the generated ones, and the PMOS rows moved 0.25 µm.
+
+Metal1 at straps, buses and rails
+   Rails that started at a strap's centre left 0.12 µm gaps to the strap's via pads,
+   and a via pad on a 0.23 µm gate bus came 0.13 µm from the vdd rail (met1.2). Rails
+   start at the strap's outer edge, and the row D rail sits 0.04 µm higher.
+
+Short metal pieces
+   After the switch columns moved, some bottom-plate jogs shrank to two via2 pads,
+   0.16 µm² against the 0.24 µm² minimum (met3.6). A jog is now at least 0.7 µm long.
+
+Dummies of the latch's reset pair
+   These dummies have their gate contact at the bottom, and the substrate tap under
+   the vss rail ran through it (licon, li.3, poly.5, diff/tap.1). The rail and its
+   tap moved 0.35 µm down.
+
+Rounding of half grid steps
+   A device origin ending in half a grid step (2.5 nm) was rounded away from zero, so
+   a shift into negative y rounded it the other way and moved a PMOS gate contact
+   5 nm against its wire (met1.2). Coordinates now round halves upward, and the input
+   buses of row B sit 0.03 µm further from their diffusion.
+
+Multi-finger devices at short lengths
+   At l = 0.15 and 0.2 µm the generator alternates a multi-finger device's gate
+   contacts between top and bottom, whatever topc and botc say. The 3 µm input NMOS
+   and 5 µm reference PMOS are therefore each drawn as two single-finger devices under
+   their row's one gate bus, and LVS merges them into the schematic's device.
+
+Threshold offset from unlike wiring
+   The first extraction put the threshold of the +375 mV comparator 3.4 mV above
+   the schematic's at tt (3.7 mV at ss_cold, 4.4 mV at ff_hot). fp carried 0.77 fF
+   more than fn, and top_p 4.2 fF more than top_n. Each difference added alone to
+   the schematic, with a twelve-step search at tt, moved the threshold as below. The
+   entries that follow describe how each pair is now drawn alike, and the extracted
+   threshold now lies within 0.1 mV of the schematic's at tt.
+
+   =====================================  ===========  ==========
+   Capacitance added                      Value (fF)   Shift (mV)
+   =====================================  ===========  ==========
+   fp to vss                              0.77         +3.3
+   fp to vdd                              0.42         +1.9
+   fp to strobe                           0.13         +1.7
+   fp to top_p                            0.22         +0.4
+   fn to outp                             0.27         -1.2
+   top_p to vss                           4.2          +1.5
+   top_n to its own bottom plates         0.95         -0.1
+   =====================================  ===========  ==========
+
+   At ss_cold the extracted threshold still lies 1.3 mV above the schematic's.
+   0.8 mV of that remains with every wiring capacitance removed from the extracted
+   netlist, so it comes from the drawn devices and not from the wiring.
+
+Top plates
+   top_p ran on metal5 over its units and over the top row of dummies, and top_n on
+   metal4 lines in two row gaps, so top_p had 5.8 fF more to vss. Both plates now run
+   on metal4 lines in the row gaps, drawn as each other's mirror image about the
+   middle of the array, to metal3 risers with vss lines on either side. Two lines in
+   one gap need 1.5 µm between the rows' metal4, and the generated unit's metal4
+   strip on the bottom plate leaves 1.42 µm, so the array's units are painted by the
+   script without that strip. Only the middle gap holds lines of both plates, which
+   keeps their coupling at 8.4 fF.
+
+Drains next to the tail
+   In the input pair every device had its source on the left, so one fp drain faced
+   the dummy and both fn drains faced a source on the tail. fp had 0.4 fF more to
+   vss, and fn 0.4 fF more to the tail. The second device of each pair now has its
+   drain on the left. Every drain then faces the other side's drain, and the two
+   devices of each pair carry their current in opposite directions. The latch PMOS
+   row, whose sources are on the latch tail, is drawn the same way.
+
+Neighbours of fp and fn
+   The fp bar to the gates of XMrsp ran 0.06 µm below the latch PMOS row's n-well,
+   and the fn bar above the outp bar. Each bar of the input pair and of XMrsp and
+   XMrsn now has a vss line at the same distance on its outer side, the verticals of
+   fp and fn are the same length, and both capacitor leads cross the other net's
+   vertical. Magic couples an edge to the nearest facing conductor even 2 µm away.
+   fp owns the outer devices of XMrsp and XMrsn, so the strobe inverter 1.6 µm
+   beyond them took 0.1 fF from fp and almost none from fn. The inverter and the
+   strobe line now sit 3 µm further right.
+
+SR latch tracks
+   outp ran on the channel track next to set_b, its own inverted copy, and outn next
+   to the NMOS pads, which gave outp 0.55 fF more to set_b than outn had to reset_b.
+   outp and outn now take the two middle tracks, with reset_b below outp and set_b
+   above outn. The column order still leaves outp 0.3 fF more to set_b.
+
+Metal3 beside the dummy column
+   The dummy units' bottom plates are 4.86 µm wide, and metal3 wider than 3 µm needs
+   0.4 µm to other metal3 (met3.3d, m3.3cd). The first vss line beside the top-plate
+   risers sat 0.32 µm from the dummy column, and the risers moved 0.1 µm right.
+
+Via pads on narrow lines
+   A via2 pad on the vss line beside a riser widened it to 0.38 µm and left 0.26 µm
+   to the riser (met3.2), so the vss lines beside the input pair's bars are tied to
+   the left dummy through metal1 instead. A metal1 riser 15 nm narrower than its via
+   pad left notches, and a via pad on the upper vss line of XMrsp and XMrsn came
+   0.1 µm from the PMOS row's vdd rail (met1.2). The riser is now as wide as the
+   pad, and that pad lies along its line. The lower vss line first sat 0.13 µm from
+   the via pads on the outp bar (met2.2) and moved up 10 nm.
+
+Long gate bars of the latch
+   XMpup and XMpun are two 4 µm fingers each, level with the latch tail's PMOS, and
+   XMrsp and XMrsn are one 6 µm finger each, which made the latch NMOS row 4.5 µm
+   taller. The rows below it moved down by as much, and the integration capacitors
+   moved 1.5 µm down to the cell's bottom edge, so the cell kept its size. In the
+   first extraction of this drawing outn carried 0.94 fF more than outp, 1.47 fF of
+   it to vss. The outer fingers of both latch rows had their gates on outn, so outn
+   had both long gate bars, and the NMOS row's bar now faced open substrate. XMndn
+   now takes the outer fingers of the NMOS row, so the long gate bar of that row is
+   on outp. outn drains to the upper bar of the row and outp to the lower one, and
+   both bars run the same length.
+
+Gate stub over the latch tail
+   With 4 µm fingers, the stub that joins the gates of XMpun to the outp drain bar
+   grew to 1.7 µm. It runs between the two tail sources, and gave outp 0.16 fF more
+   to the latch tail than outn. The drain and tail bars of the PMOS row moved up
+   0.6 µm, which shortens the stub to 1.1 µm.
+
+fp and fn through the latch rows
+   The verticals of fp and fn now climb 4.5 µm further, through the latch NMOS row,
+   to the gate bars of XMrsp and XMrsn. Magic coupled the outer edge of fp to the
+   outp vertical 3.3 µm away and that of fn to the substrate, so fp had 0.14 fF more
+   to outp than fn had to outn, and fn 0.2 fF more to vss. A vss line on metal3 now
+   runs 0.7 µm outside each vertical through the row. These lines first sat 0.63 µm
+   out, and their via2 pads came 0.29 µm from the via pads of fp and fn (met3.2).
+
+After these changes ``signoff extract signoff/comparator.toml flash_comparator``
+gives the totals below. outp still has 0.40 fF less to vss and 0.11 fF less to vdd
+than outn, which offsets the 0.47 fF that outp has in excess to the nodes of the SR
+latch, 0.31 fF of it to set_b. Every other coupling of fp and fn, and of outp and
+outn, agrees within 0.07 fF with its counterpart. The comparator bench's extracted
+threshold (``signoff sim signoff/comparator.toml comparator``, with and without
+``--schematic``) lies in the same 0.31 mV step as the schematic's at tt (374.84 mV)
+and ff_hot (375.47 mV), and 1.25 mV above it at ss_cold.
+
+==============  ============  =============  ==========
+Nets            First (fF)    Second (fF)    Difference
+==============  ============  =============  ==========
+fp, fn          10.87         10.82          +0.05 fF
+outp, outn      15.62         15.55          +0.07 fF
+set_b, reset_b  2.98          3.04           -0.06 fF
+top_p, top_n    45.11         44.93          +0.4 %
+==============  ============  =============  ==========
+
+Checked in a test cell before the comparator was drawn: a p-well painted inside deep
+n-well and ringed by n-well extracts as its own node, the body of the NMOS in it;
+every finger of a generated device extracts as its own device; and dummy MOSFETs
+with every terminal on one supply, and dummy MIM units with both plates on vss, are
+dropped by LVS.
 
 CPU time
 --------
@@ -164,3 +520,10 @@ ramp. The third run, with the guard in the coarse pass too, took 31.5 minutes an
 8,966 s of CPU (149 CPU minutes), and a guarded conversion took 6.2 to 7.8 s under
 that load. The last run, on the release, took 30.1 minutes and 8,618 s of
 CPU (144 CPU minutes) and gave the same figures.
+
+The block benches are short. At ss_hot one run takes about 2.5 s of ngspice CPU for
+the clock generator, 4.1 s for the array and 29 s for the settling bench. A comparator
+core run takes about 24 s, because the core holds the step under 20 ps through its
+0.1 mV decisions. ``signoff sim`` adds about 2 s of its own start-up to each. The whole
+``signoff run signoff/blocks.toml`` makes seven runs of each bench and took 453 s of
+CPU, 243 s on two cores.

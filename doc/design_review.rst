@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, and a second read of the plan
 and the specification added one more case. Each finding below names the case that
 failed on the plan, its severity, the fix that the design or its benches carry,
 and the test or run that covers it. A case whose part is not built yet says so and
-stands on the pending list (``signoff/pending``).
+stands on the pending list (``signoff/pending``). The first transistor-level cut was
+then reviewed in turn, and its findings are in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -21,9 +22,10 @@ stands on the pending list (``signoff/pending``).
        which equals the limit and passes. A ±20 mV ramp window could not see a
        threshold 30 mV off.
      - serious
-     - Every window is wider than its limit (ramp ±30 mV coarse, ±4 mV fine
-       around the coarse crossing, sigma and delay searches ±40 mV). A sweep that
-       never crosses reports one step beyond the edge, which fails its row.
+     - Every window is wider than its limit (the ramp's coarse search ±40 mV,
+       then ±4 mV fine around the coarse threshold, sigma and delay searches
+       ±40 mV). A search or sweep that never crosses reports one step beyond the
+       edge, which fails its row.
      - ``tests/test_threshold.py`` (sweeps that never cross, both ends, both
        directions); ramp bench, whose fine windows are narrower than the limit,
        so it also counts every sweep that never crosses and the project row
@@ -70,13 +72,14 @@ stands on the pending list (``signoff/pending``).
      - The tracking budget left out the top-plate switch. A switch the size of a
        unit switch lags by about 2.7 ns at ss_cold.
      - minor
-     - The top-plate switch is a 6/12 µm transmission gate whose bodies sit at
-       vcm, and the input switches have their bodies at the input. At ss_cold
-       and mid-rail ``benches/blocks/switches.sp`` gives a lag of 0.43 ns, over
-       the 0.3 ns budget, where the top switch alone with its bodies at the
-       rails gave 3.1 ns.
-     - sine bench at every corner (row ``function``); the remaining 0.13 ns is
-       an open design item in ``doc/design_notes.rst``.
+     - The top-plate switch is a 12/24 µm transmission gate and the input
+       switches 3/4 µm, each in a well that follows its signal while sampling
+       (row 11 below). At ss_cold and mid-rail the sampled charge lags the pin
+       by 0.256 ns, under the 0.3 ns target, where the top switch alone with its
+       bodies at the rails gave 3.1 ns.
+     - ``benches/blocks/array.sp``: project row ``tracking_lag_cold`` at
+       ss_cold and ``tracking_lag`` at the block corners; sine bench at every
+       corner (row ``function``).
    * - 7
      - The preamp has no DC operating point with strobe high, so a plain .noise
        gives nan or an arbitrary figure.
@@ -95,9 +98,9 @@ stands on the pending list (``signoff/pending``).
      - A downward fine pass centred on the ideal threshold cannot see a legal
        8 mV error.
      - minor
-     - The upward fine pass is centred on the coarse crossing, and the downward
-       pass on the upward crossing, over ±2 mV, so hysteresis above 2 mV shows
-       as a miss.
+     - The upward fine pass is centred on the coarse threshold, and the
+       downward pass on the upward crossing, over ±2 mV, so hysteresis above
+       2 mV shows as a miss.
      - ramp bench.
    * - 10
      - The sigma rows judge only the spread, so thirty identical thresholds pass.
@@ -109,3 +112,125 @@ stands on the pending list (``signoff/pending``).
        project rows ``sigma_floor_*`` require each channel's sigma to be at least
        1 mV, so a run without mismatch fails.
      - sigma bench, 30 samples at tt.
+
+Review of the first transistor-level cut
+----------------------------------------
+
+The first cut was read as at a design review, with the waveforms of a clean-clone
+CI run, and a second read followed once the fixes were planned. A new user then
+tried the README's commands on a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The input switches' bodies sat at the input and the top switches' at vcm.
+       When p2 put a bottom plate on a reference 0.6 V from the input, their
+       junctions conducted: vrefn sank 6 to 11.5 µA and vrefp sourced 3 to 6 µA
+       through the conversion at full scale and ff_hot.
+     - serious
+     - Switched wells: each well that follows a signal while its switches
+       conduct goes to its rail while they are off (connect switches on p1 and
+       p1e, rail switches on p1b and p1eb).
+     - project row ``junction`` (delay bench: mean current of vrefp, vrefn and
+       every input pin over the settled conversion phase at ±600 mV, under
+       0.5 µA at every corner); ``junction_array`` in ``signoff/blocks.toml``.
+   * - 12
+     - Bodies at the rails are no option: the switches lag by 4.5 ns at
+       ss_cold, or load the clock lines with some 19 pF for 0.3 ns.
+     - serious
+     - Switched wells as in row 11, with the input NMOS widened to 3 µm.
+     - ``tracking_lag_cold`` and ``tracking_lag``; rows ``power`` and
+       ``function``.
+   * - 13
+     - The slowest decision lay outside the locked corners: ss at 85 C took
+       longer than ss at -20 C.
+     - minor
+     - The delay bench also runs at ss, 1.71 V and 85 C.
+     - project row ``delay_slow_hot`` (ss_cold at -20 C and 85 C).
+   * - 14
+     - The block benches named the kit's path and asked for hand edits, so
+       non-overlap, the core's glitch-free decision and the switch lag were
+       shown only at tt.
+     - minor
+     - ``signoff/blocks.toml`` judges them at five crossed corners.
+     - ``signoff run signoff/blocks.toml`` in ``make test``.
+   * - 15
+     - The README's main command took twenty minutes.
+     - minor
+     - ``make`` runs the idle and sine benches at tt, and ``make ramp`` the
+       ramp.
+     - ``make`` on a clean clone.
+   * - 16
+     - The noise estimate left out the latch and the reference switches at
+       strobe without saying so.
+     - minor
+     - The bench and the README name both as left out of the estimate.
+     - ``benches/noise.sp``.
+   * - 17
+     - The input kickback was not reported.
+     - minor
+     - The sine bench prints the charge that each input pin gives per
+       conversion, its mean and its peak, beside the reference charge.
+     - sine bench (``vinp_charge_pc``, ``vinn_charge_pc``).
+   * - 18
+     - Project documents compared figures with an outside plan.
+     - minor
+     - The README states the design targets, and the documents compare with
+       them.
+     - README.
+   * - 19
+     - CI could not hold 30 minutes once the comparator was extracted: the
+       ramp's three serial passes took about 18 CPU minutes a corner on the
+       schematic, and one extracted conversion costs 1.7 times a schematic one.
+     - serious
+     - The ramp's coarse pass is a six-channel search. Its fine passes run as
+       three whole-circuit runs side by side. Every transient uses KLU. The
+       whole-circuit benches simulate the extraction with drawn fingers merged
+       into multiplied devices. The time-step guard is a gated sine, not
+       breakpoints.
+     - CPU time of the whole CI in ``doc/design_notes.rst``.
+   * - 20
+     - At power-up the fixtures held an input pin up to 1.2 V above a p-well's
+       deep n-well still at 0 V, and Magic extracts that junction as a linear
+       capacitor about three times lighter than the kit's.
+     - minor
+     - Every input source ramps with the supply. The array's own benches carry
+       the wells at the kit's junction figures.
+     - fixtures; ``benches/blocks/array.sp`` (well forward bias printed).
+   * - 21
+     - The sine's guard band left out the sampling delay: p1e falls up to
+       0.5 ns after clk, 14 mV on the sine's slope.
+     - minor
+     - Each conversion is judged against the pin voltage when p1e falls, which
+       the bench measures.
+     - sine bench; ``tests/test_edges.py``.
+   * - 22
+     - The centroid rule cannot hold for odd unit counts in a 4 × 4 block.
+     - minor
+     - The first k units of each side are centred exactly for every even k and
+       within half a pitch for odd k.
+     - unit order in ``layout/flash_comparator.tcl``; ramp on the extracted
+       comparator.
+   * - 23
+     - Sub-block schematics lose their wire loads once the comparator is drawn,
+       but the block benches and the noise bench's stand-alone preamp still
+       simulate them.
+     - minor
+     - Those benches carry the loads themselves.
+     - ``benches/blocks/comparator_loads.spice``, ``benches/blocks/core.sp``,
+       ``benches/noise.sp``.
+   * - 24
+     - ``make`` on a fresh clone simulated for minutes and then stopped with
+       ``ModuleNotFoundError``, because only the CI script installed the
+       package.
+     - serious
+     - ``make`` and ``make test`` build their own environment under ``build/``
+       and check the tools before anything simulates.
+     - ``make`` on a clean clone with an empty HOME.
