@@ -6,11 +6,12 @@
 XMtail tail strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * regenerate, pull-up side
-* 8 um: 1.2 um^2 of gate each, so the pair's offset, referred through the preamp, stays
-* under 1.7 mV at the pins with the extracted top plates
-XMpup outp outn tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 6 um: 0.9 um^2 of gate each, so the pair's offset, referred through the preamp, stays
+* near 2 mV at the pins with the extracted top plates; wider draws more supply current
+* while the reset devices still hold the outputs
+XMpup outp outn tail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * matched to XMpup
-XMpun outn outp tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpun outn outp tail vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * regenerate, pull-down side
 * 2 um: 0.3 um^2 of gate each, whose offset hardly reaches the input

@@ -309,8 +309,27 @@ Threshold sigma on the extracted comparator
    (comparator bench on the extracted netlist, tt). With the kit's mismatch that makes
    about 3.2 mV from the pair, 2.4 mV from the latch PMOS and 3.1 mV from the reset
    pair, which was drawn as 1.5 µm fingers, where the kit's NMOS mismatch grows
-   steeply. The latch PMOS is now 8 µm wide and the reset NMOS 6 µm, drawn as one
-   finger, which leaves about 1.7 mV from each and puts the estimate at 4.0 mV.
+   steeply. With the latch PMOS 8 µm wide and the reset NMOS 6 µm, drawn as one
+   finger, the first clean-clone CI run gave 3.6 to 5.4 mV, but the supply power
+   grew past its limit (next entry), and the latch PMOS is now 6 µm, about 2 mV of
+   offset at the pins.
+
+Supply power with the drawn comparator
+   The first clean-clone CI run with the extracted comparator read 156.3 µW at tt,
+   over the 150 µW limit, where the first cut had read 87.6 µW. With the clock
+   generator on a supply of its own (sine by hand at tt, the extracted comparator),
+   the clock generator took 86 µW and the six comparators 68 µW. The clock lines
+   carry the switches' gates and about 120 fF of drawn wire in each comparator, and
+   the comparators lose charge through the latch while its reset NMOS still hold the
+   outputs: on the schematic the comparators took 37 µW with a 4 µm latch PMOS, 44 µW
+   with 6 µm reset NMOS, and 51 µW with 8 µm latch PMOS as well. A narrower latch
+   tail cut that current but slowed the decision at ss_hot from 1.55 ns to 1.98 ns,
+   too close to the 8 ns limit. The input PMOS switches are now 3/0.15 µm in place of
+   4/0.2 µm and the top-plate PMOS 18/0.15 µm in place of 24/0.2 µm, the same
+   resistance for 45 % less gate on p1b and p1eb. Their wells sit at vdd while the
+   switches are off, so the shorter PMOS leak little: the delay bench read 0.136 µA
+   at ff_hot, all of it on vrefn. With the latch PMOS at 6 µm the schematic's supply
+   power fell from 113 µW to 103 µW (sine by hand at tt, separate supplies).
 
 Preamp noise
    With no integration capacitance, fp and fn fell to mid-supply 0.24 ns after
@@ -381,8 +400,8 @@ Threshold offset from unlike wiring
    the schematic's at tt (3.7 mV at ss_cold, 4.4 mV at ff_hot). fp carried 0.77 fF
    more than fn, and top_p 4.2 fF more than top_n. Each difference added alone to
    the schematic, with a twelve-step search at tt, moved the threshold as below. The
-   entries that follow describe how each pair is now drawn alike, and the extracted
-   threshold now lies within 0.1 mV of the schematic's at tt.
+   entries that follow describe how each pair is now drawn alike, after which the
+   extracted threshold came within 0.1 mV of the schematic's at tt.
 
    =====================================  ===========  ==========
    Capacitance added                      Value (fF)   Shift (mV)
@@ -396,7 +415,7 @@ Threshold offset from unlike wiring
    top_n to its own bottom plates         0.95         -0.1
    =====================================  ===========  ==========
 
-   At ss_cold the extracted threshold still lies 1.3 mV above the schematic's.
+   At ss_cold the extracted threshold then lay 1.3 mV above the schematic's.
    0.8 mV of that remains with every wiring capacitance removed from the extracted
    netlist, so it comes from the drawn devices and not from the wiring.
 
@@ -449,16 +468,21 @@ Via pads on narrow lines
    the via pads on the outp bar (met2.2) and moved up 10 nm.
 
 Long gate bars of the latch
-   XMpup and XMpun are two 4 µm fingers each, level with the latch tail's PMOS, and
-   XMrsp and XMrsn are one 6 µm finger each, which made the latch NMOS row 4.5 µm
-   taller. The rows below it moved down by as much, and the integration capacitors
-   moved 1.5 µm down to the cell's bottom edge, so the cell kept its size. In the
-   first extraction of this drawing outn carried 0.94 fF more than outp, 1.47 fF of
-   it to vss. The outer fingers of both latch rows had their gates on outn, so outn
-   had both long gate bars, and the NMOS row's bar now faced open substrate. XMndn
-   now takes the outer fingers of the NMOS row, so the long gate bar of that row is
-   on outp. outn drains to the upper bar of the row and outp to the lower one, and
-   both bars run the same length.
+   XMpup and XMpun were first drawn as two 4 µm fingers each, level with the latch
+   tail's PMOS, and XMrsp and XMrsn are one 6 µm finger each, which made the latch
+   NMOS row 4.5 µm taller. The rows below it moved down by as much, and the
+   integration capacitors moved 1.5 µm down to the cell's bottom edge, so the cell
+   kept its size. In the first extraction of this drawing outn carried 0.94 fF more
+   than outp, 1.47 fF of it to vss. The outer fingers of both latch rows had their
+   gates on outn, so outn had both long gate bars, and the NMOS row's bar now faced
+   open substrate. XMndn now takes the outer fingers of the NMOS row, so the long
+   gate bar of that row is on outp. outn drains to the upper bar of the row and outp
+   to the lower one, and both bars run the same length. The latch PMOS fingers are
+   now 3 µm wide. They sit 0.5 µm higher than the 4 µm fingers did, so their top
+   ends, gate contacts and bars stay where they were and only the bottom ends move.
+   The input PMOS of the array's row B are placed the same way under their p1b bus,
+   while the top-plate PMOS, whose gate contacts alternate, have both p1eb buses
+   0.5 µm closer to the row centre.
 
 Gate stub over the latch tail
    With 4 µm fingers, the stub that joins the gates of XMpun to the outp drain bar
@@ -474,22 +498,24 @@ fp and fn through the latch rows
    runs 0.7 µm outside each vertical through the row. These lines first sat 0.63 µm
    out, and their via2 pads came 0.29 µm from the via pads of fp and fn (met3.2).
 
-After these changes ``signoff extract signoff/comparator.toml flash_comparator``
-gives the totals below. outp still has 0.40 fF less to vss and 0.11 fF less to vdd
+With the input PMOS at 3/0.15 µm, the top-plate PMOS at 18/0.15 µm and the latch
+PMOS at 6 µm, ``signoff extract signoff/comparator.toml flash_comparator`` gives
+the totals below. outp still has 0.40 fF less to vss and 0.11 fF less to vdd
 than outn, which offsets the 0.47 fF that outp has in excess to the nodes of the SR
 latch, 0.31 fF of it to set_b. Every other coupling of fp and fn, and of outp and
 outn, agrees within 0.07 fF with its counterpart. The comparator bench's extracted
 threshold (``signoff sim signoff/comparator.toml comparator``, with and without
-``--schematic``) lies in the same 0.31 mV step as the schematic's at tt (374.84 mV)
-and ff_hot (375.47 mV), and 1.25 mV above it at ss_cold.
+``--schematic``) lies two 0.31 mV steps below the schematic's at tt (375.47 mV
+against 376.09 mV), one step below it at ff_hot (375.78 mV against 376.09 mV), and
+0.94 mV above it at ss_cold (374.22 mV against 373.28 mV).
 
 ==============  ============  =============  ==========
 Nets            First (fF)    Second (fF)    Difference
 ==============  ============  =============  ==========
 fp, fn          10.87         10.82          +0.05 fF
-outp, outn      15.62         15.55          +0.07 fF
+outp, outn      14.88         14.80          +0.08 fF
 set_b, reset_b  2.98          3.04           -0.06 fF
-top_p, top_n    45.11         44.93          +0.4 %
+top_p, top_n    44.11         43.94          +0.4 %
 ==============  ============  =============  ==========
 
 Checked in a test cell before the comparator was drawn: a p-well painted inside deep

@@ -125,12 +125,12 @@ puts "layout: devices"
 mkdev nA sky130_fd_pr__nfet_01v8 w 1.5 l 0.15 nf 1 guard 0 botc 0
 mkdev nC sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 0 botc 0
 mkdev nV sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 botc 0
-mkdev pB sky130_fd_pr__pfet_01v8 w 4 l 0.2 nf 1 guard 0 botc 0
+mkdev pB sky130_fd_pr__pfet_01v8 w 3 l 0.15 nf 1 guard 0 botc 0
 mkdev pD sky130_fd_pr__pfet_01v8 w 2.5 l 0.2 nf 1 guard 0 botc 0
 mkdev pW sky130_fd_pr__pfet_01v8 w 1 l 0.2 nf 1 guard 0 botc 0
 mkdev pV sky130_fd_pr__pfet_01v8 w 2 l 0.2 nf 1 guard 0 botc 0
 mkdev nT sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 6 guard 0
-mkdev pT sky130_fd_pr__pfet_01v8 w 4 l 0.2 nf 6 guard 0
+mkdev pT sky130_fd_pr__pfet_01v8 w 3 l 0.15 nf 6 guard 0
 mkdev cap sky130_fd_pr__cap_mim_m3_1 w 3 l 3
 
 # ---------------------------------------------------------------------------
@@ -341,9 +341,11 @@ proc side_rows {side} {
     for {set k 0} {$k < 8} {incr k} {
         set x $switch_x($side,$k)
 
-        # place row B, input PMOS in the switched n-well
-        place pB [expr {$x - 0.245}] $yB
-        R m1 [expr {$x - 0.605}] [expr {$yB - 2.47}] [expr {$x - 0.375}] [expr {$yB - 2.0}]
+        # Place row B, input PMOS in the switched n-well. The 3 um finger sits
+        # 0.5 um above the row centre, so that its gate contact stays on the bus
+        # shared with the well switch.
+        place pB [expr {$x - 0.22}] [expr {$yB + 0.5}]
+        R m1 [expr {$x - 0.555}] [expr {$yB - 2.47}] [expr {$x - 0.325}] [expr {$yB - 1.0}]
         v1 $x [Y $yB]
 
         # place row C, reference NMOS in the substrate
@@ -553,23 +555,23 @@ rect m2 [expr {$xw - 0.14}] 15.1 [expr {$xw + 0.14}] [expr {$yA + 0.5}]
 rect nwell 29.5 [expr {$yB - 2.6}] $xe [expr {$yB + 3.1}]
 place pT $xTp $yB
 place pT $xTn $yB
-place pW [expr {$xw - 0.245}] [expr {$yB + 1.5}]
-rect m1 29.8 [expr {$yB + 2.205}] [expr {$xe + 0.64}] [expr {$yB + 2.435}]
-rect m1 29.8 [expr {$yB - 2.435}] [expr {$xe + 0.64}] [expr {$yB - 2.205}]
+place pW [expr {$xw - 0.245}] [expr {$yB + 1.0}]
+rect m1 29.8 [expr {$yB + 1.705}] [expr {$xe + 0.64}] [expr {$yB + 1.935}]
+rect m1 29.8 [expr {$yB - 1.935}] [expr {$xe + 0.64}] [expr {$yB - 1.705}]
 htap n 29.8 [expr {$xw + 0.85}] [expr {$yB + 2.75}]
 foreach xc [list $xTp $xTn] {
     foreach k {0 1 2 3 4 5 6} {
-        set x [expr {$xc + ($k - 3) * 0.49}]
+        set x [expr {$xc + ($k - 3) * 0.48}]
         if {$k % 2} {v1 $x [expr {$yB + 0.8}]} else {v1 $x [expr {$yB - 0.8}]}
     }
-    rect m2 [expr {$xc - 1.12}] [expr {$yB + 0.62}] [expr {$xc + 1.12}] [expr {$yB + 0.98}]
+    rect m2 [expr {$xc - 1.09}] [expr {$yB + 0.62}] [expr {$xc + 1.09}] [expr {$yB + 0.98}]
 }
 rect m2 29.46 [expr {$yB - 0.98}] [expr {$xw - 0.3}] [expr {$yB - 0.62}]
-rect m1 [expr {$xw - 0.605}] [expr {$yB - 0.98}] [expr {$xw - 0.375}] [expr {$yB + 1.0}]
+rect m1 [expr {$xw - 0.605}] [expr {$yB - 0.98}] [expr {$xw - 0.375}] [expr {$yB + 0.5}]
 v1 [expr {$xw - 0.49}] [expr {$yB - 0.8}]
-v1 $xw [expr {$yB + 1.5}]
+v1 $xw [expr {$yB + 1.0}]
 v1 $xw [expr {$yB + 2.75}] h
-rect m2 [expr {$xw - 0.14}] [expr {$yB + 1.5}] [expr {$xw + 0.14}] [expr {$yB + 2.75}]
+rect m2 [expr {$xw - 0.14}] [expr {$yB + 1.0}] [expr {$xw + 0.14}] [expr {$yB + 2.75}]
 
 # join the vcm bars of both rows
 pin vcm m2 29.46 [expr {$yB - 0.98}] 29.74 [expr {$yA - 0.27}]
@@ -607,9 +609,9 @@ pin p1e m2 [expr {$xe - 0.14}] [expr {$yA - 1.39}] [expr {$xe + 0.14}] [expr {$y
 v1 $xe [expr {$yA + 1.275}] h
 v1 $xe [expr {$yA - 1.275}] h
 v1 $xe [expr {$yD + 1.82}] h
-pin p1eb m2 [expr {$xe + 0.36}] [expr {$yB - 2.435}] [expr {$xe + 0.64}] [expr {$yC + 1.89}]
-v1 [expr {$xe + 0.5}] [expr {$yB + 2.32}] h
-v1 [expr {$xe + 0.5}] [expr {$yB - 2.32}] h
+pin p1eb m2 [expr {$xe + 0.36}] [expr {$yB - 1.935}] [expr {$xe + 0.64}] [expr {$yC + 1.89}]
+v1 [expr {$xe + 0.5}] [expr {$yB + 1.82}] h
+v1 [expr {$xe + 0.5}] [expr {$yB - 1.82}] h
 v1 [expr {$xe + 0.5}] [expr {$yC + 1.775}] h
 
 # ---------------------------------------------------------------------------
@@ -625,7 +627,7 @@ mkdev nL1 sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 0 botc 0
 mkdev nL1d sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 0
 mkdev nR sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 1 guard 0 botc 0
 mkdev nRd sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 1 guard 0 topc 0
-mkdev pL sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1 guard 0 botc 0
+mkdev pL sky130_fd_pr__pfet_01v8 w 3 l 0.15 nf 1 guard 0 botc 0
 mkdev pT2 sky130_fd_pr__pfet_01v8 w 4 l 0.18 nf 1 guard 0 botc 0
 mkdev pS sky130_fd_pr__pfet_01v8 w 2 l 0.2 nf 1 guard 0 botc 0
 mkdev gp084 sky130_fd_pr__pfet_01v8 w 0.84 l 0.18 nf 1 guard 0 topc 0
@@ -863,15 +865,16 @@ set y_pc [expr {$y_p + 0.7}]
 set y_tail [expr {$y_pc + 1.2}]
 rect nwell 45.3 3.6 62.6 9.0
 
-# The 4 um fingers sit level with the latch tail. Their dummies are the same
-# device with the gate at the top, tied there to both ends, because a gate
-# contact at the bottom would land on the vdd rail's tap. The drain and tail
-# bars sit 1.2 um above the fingers' centre to keep the outp stub between the
-# two tail sources short.
+# The 3 um fingers end level with the top of the latch tail, so their gate
+# contacts line up with the tail's. Their dummies are the same device with the
+# gate at the top, tied there to both ends, because a gate contact at the bottom
+# would land on the vdd rail's tap. The drain and tail bars sit 1.2 um above
+# the tail's centre to keep the outp stub between the two tail sources short.
+set y_pl [expr {$y_pc + 0.5}]
 foreach x {46.0 47.05 48.1 49.15 50.2 51.25} role {d a b b a d} drain {0 1 -1 1 -1 0} {
-    place pL $x $y_pc
+    place pL $x $y_pl
     if {$role eq "d"} {
-        rect m1 [expr {$x - 0.335}] [expr {$y_p - 1.75}] [expr {$x + 0.335}] [expr {$y_pc - 1.9}]
+        rect m1 [expr {$x - 0.335}] [expr {$y_p - 1.75}] [expr {$x + 0.335}] [expr {$y_pl - 1.4}]
         rect m1 [expr {$x - 0.335}] [expr {$y_pc + 1.9}] [expr {$x + 0.335}] [expr {$y_pc + 2.435}]
         continue
     }

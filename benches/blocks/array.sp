@@ -37,11 +37,13 @@ Xclockgen clk p1 p1b p1e p1eb p2 p2b strobe vdd 0 flash_clockgen
 XLp1n 0 p1 0 0 sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
 XLp1p vdd p1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
 XLp1bn 0 p1b 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
-XLp1bp vdd p1b vdd vdd sky130_fd_pr__pfet_01v8 w=330 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
+XLp1bp vdd p1b vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
+XLp1bw vdd p1b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
 XLp1en 0 p1e 0 0 sky130_fd_pr__nfet_01v8 w=125 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
 XLp1ep vdd p1e vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
 XLp1ebn 0 p1eb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
-XLp1ebp vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=245 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
+XLp1ebp vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
+XLp1ebw vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
 XLp2n 0 p2 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
 XLp2bp vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
 XLsn 0 strobe 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
@@ -61,8 +63,8 @@ Xarray vinp_array vinn_array vcm vrefp_array vrefp_array vrefp_array vrefp_array
 * load the top plates with the preamp as in the comparator, and fp and fn with the
 * latch's reset gates
 Xpreamp top_n top_p strobe fp fn vdd 0 flash_preamp
-XLfp 0 fp 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
-XLfn 0 fn 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
+XLfp 0 fp 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
+XLfn 0 fn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
 
 * add the wire and well loads of the array and the preamp
 Xwires xarray.bot_p0 xarray.bot_p1 xarray.bot_p2 xarray.bot_p3 xarray.bot_p4 xarray.bot_p5

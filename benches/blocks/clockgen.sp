@@ -10,11 +10,13 @@ Xdut clk p1 p1b p1e p1eb p2 p2b strobe vdd 0 flash_clockgen
 XLp1n 0 p1 0 0 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
 XLp1p vdd p1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
 XLp1bn 0 p1b 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
-XLp1bp vdd p1b vdd vdd sky130_fd_pr__pfet_01v8 w=396 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
+XLp1bp vdd p1b vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
+XLp1bw vdd p1b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
 XLp1en 0 p1e 0 0 sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
 XLp1ep vdd p1e vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
 XLp1ebn 0 p1eb 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
-XLp1ebp vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=294 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
+XLp1ebp vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
+XLp1ebw vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
 XLp2n 0 p2 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
 XLp2bp vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
 XLsn 0 strobe 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
