@@ -118,6 +118,23 @@ Solver and the extracted netlist
    and 0.85 % current sigma). KLU breaks .noise, so the noise bench is the one deck
    without it.
 
+KLU pivot threshold
+   After the input and top-plate PMOS switches went to l = 0.15 µm, the searches on
+   the six-channel fixture took about twice the CPU (a 30-sample sigma run at tt, by
+   hand with a second run beside it: 5,979 s of CPU against 3,275 s for the previous
+   layout). The time points barely changed, but the Newton iterations doubled: one
+   search pass took 3,240 iterations over 475 time points, against 1,905 over 439 with
+   the previous layout's coupling capacitors in the same netlist, and the extra
+   iterations came while the comparators hold their decisions and during the first
+   10 ns of the supply ramp, about ten a time point where two had done. With a 1 ns
+   step limit, so that the time points match, the same pass took 2,563 iterations
+   with KLU, 2,144 with the default sparse solver and 2,161 with KLU at
+   ``pivrel=0.1``, so the cause was KLU's round-off under its default pivot threshold
+   (pivrel = 1e-3) on the new matrix, not the circuit. With ``.option klu pivrel=0.1``
+   and no step limit three passes take 4,658 iterations and 22.6 s of analysis,
+   against 9,787 and 40.3 s, and find the same brackets (one sample at tt, by hand).
+   The whole-circuit sine took 380 s of CPU at tt with either threshold.
+
 Post scripts and the package
    The first sine post failed with ``ModuleNotFoundError`` because signoff starts
    posts from the project root with the script's own folder on the path. The
@@ -229,6 +246,9 @@ Tracking lag of the switched-well array
    0.2 V of overdrive at 0.9 V, took some 0.19 ns and the 12/24 µm top switch the rest.
    The input NMOS is now 3 µm wide, which costs less clock drive than a wider PMOS at
    l = 0.2 µm, and the same run gives 0.256 ns (0.17 ns at 0.75 V, 0.44 ns at 1.05 V).
+   With the input PMOS at 3/0.15 µm and the top-plate PMOS at 18/0.15 µm (Supply power
+   with the drawn comparator) the same run gives 0.275 ns (0.17 ns at 0.75 V, 0.40 ns
+   at 1.05 V), held under 0.3 ns by the row tracking_lag_cold.
 
 Reference PMOS against strobe
    The settling bench holds the comparators' strobe inputs low, so that no preamp kicks
@@ -249,8 +269,11 @@ Reference PMOS against strobe
    came 0.14 ns early at ff_cold_slowrc and 0.16 ns early at sf_lowv and -20 C again.
    The chain now has l = 0.9 µm, which gives at least +0.12 ns at every block corner
    and puts clk to strobe at 5.31 ns at ss_hot. The decision budget is therefore split
-   as 5.5 ns from clk to strobe and 2.5 ns from strobe to q (the core takes 1.55 ns at
-   ss_hot), within the 8 ns of the specification.
+   as 5.5 ns from clk to strobe and 2.5 ns from strobe to q, within the 8 ns of the
+   specification. With the lighter p1b and p1eb of the final switches, clk to strobe
+   is 5.08 ns at ss_hot, the core with its 6 µm latch PMOS takes 1.80 ns there, and
+   strobe follows the settled top plates by at least 0.11 ns at every block corner
+   (``signoff run -j 4 signoff/blocks.toml``).
 
 SR latch against the common-mode rise
    A high-trip inverter cannot put its trip point above about 0.85 V at 1.71 V, and
