@@ -359,8 +359,10 @@ Preamp noise
    strobe, and the noise estimate was 1.72 mV at tt, over the 1.5 mV limit (noise
    bench by hand). A 20 fF MIM unit on each of fp and fn stretches the integration
    to 0.71 ns and gave 1.04 mV at 27 C and 1.07 mV at 85 C with the first 4/0.75 pair
-   (``signoff sim ... noise``). With the 8/0.75 pair the clean-clone CI run gives
-   0.98 mV and 1.02 mV. The 0.8 mV stretch row needs about twice the capacitance.
+   (``signoff sim ... noise``). With the 8/0.75 pair the clean-clone CI run gave
+   0.98 mV and 1.02 mV on the schematic channel, and with the extracted comparator,
+   whose top plates attenuate more, the clean-clone CI run of 744f9e1 gives 1.01 mV
+   and 1.07 mV. The 0.8 mV stretch row needs about twice the capacitance.
 
 Layout
 ------
@@ -569,6 +571,16 @@ ramp. The third run, with the guard in the coarse pass too, took 31.5 minutes an
 8,966 s of CPU (149 CPU minutes), and a guarded conversion took 6.2 to 7.8 s under
 that load. The last run, on the release, took 30.1 minutes and 8,618 s of
 CPU (144 CPU minutes) and gave the same figures.
+
+With the extracted comparator in every channel a guarded whole-circuit conversion
+takes 9.0 to 9.7 s of CPU under the load of a whole run (the ramp's fine passes in
+the clean-clone CI run of 744f9e1), against 6.2 to 7.8 s on the schematic. The first
+clean-clone run with the drawn comparator took 24.1 minutes and 145 CPU minutes.
+After the switches went to l = 0.15 µm it took 35.1 minutes and 220 CPU minutes,
+because the searches on the six-channel fixture needed twice the Newton iterations
+under KLU's default pivot threshold (KLU pivot threshold, above). With
+``pivrel=0.1`` the run of 744f9e1 took 29.0 minutes and 173 CPU minutes, for the
+three configurations side by side.
 
 The block benches are short. At ss_hot one run takes about 2.5 s of ngspice CPU for
 the clock generator, 4.1 s for the array and 29 s for the settling bench. A comparator

@@ -2,7 +2,7 @@
 
 meldflash is the 2.5-bit sub-ADC that decides the stage code of one stage of a 9-bit, 10 MS/s pipeline converter for a CMOS image sensor, in SKY130 at 1.8 V. Six dynamic comparators compare the differential input with ±75, ±225 and ±375 mV. Each comparator holds its threshold in charge on its own array of eight 20 fF MIM units per side, which samples the input against vcm and then switches its bottom plates to a fixed mix of vrefp and vrefn. There is no resistor string, no preamp bias and no static path from supply to ground.
 
-This release is the first transistor-level cut. Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1, with estimated wire loads. Nothing is drawn yet, and the model, the encoder and the datasheet are still to come (see Status).
+Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1. The +375 mV comparator is drawn, and its extracted netlist stands in all six channels, each with its own reference wiring. The clock generator and the top-level wiring are schematics with estimated wire loads. The model, the encoder and the datasheet are still to come (see Status).
 
 ## Block diagram
 
@@ -22,48 +22,91 @@ This release is the first transistor-level cut. Every block is a hand-written SP
 
 The master clock is high while the input is sampled. Its falling edge ends sampling, and d is valid within the conversion half-period and held by the SR latch while the next sample is taken.
 
+The array's input and top-plate switches sit in wells that follow their signal while the switches conduct and are switched to their rails while they are off, so no source or drain junction is forward biased in any phase. An isolated p-well in deep n-well, or an n-well, connects to the input (or vcm) through a small switch on p1 (or p1e) and to its rail through another on p1b (or p1eb).
+
+## Design targets
+
+The project's own targets, tighter than the specification's limits, and the figures that each block is held to at the block corners:
+
+| Figure | Specification | Design target |
+|---|---|---|
+| Threshold error, every corner | at most 20 mV | 5 mV |
+| Threshold sigma, typical | at most 6 mV | 4.5 mV |
+| Noise with sampling kT/C, 27 and 85 C | at most 1.5 mV (0.8 stretch) | 0.7 mV |
+| Clock edge to valid d, 1 mV beyond threshold | at most 8 ns | 6.5 ns |
+| Supply power at 10 MS/s, typical | at most 150 µW (75 stretch) | 70 µW |
+| Idle supply current, ff_hot | at most 2 µA | 0.5 µA |
+| Model thresholds against transistors | at most 5 mV | 2 mV |
+| Mean reference and input-pin current while converting, every corner | | under 0.5 µA (0.1 µA target) |
+| Lag of the sampled charge behind the pin, ss_cold, mid-rail | | under 0.3 ns |
+| clk falling to strobe rising | | at most 5.5 ns |
+| strobe rising to q, 0.8 mV at the core | | at most 2.5 ns |
+| Non-overlap of p1 and p2, and of their complements | | at least 0.2 ns |
+| clk falling to p1e falling | | at most 0.5 ns |
+| p1e falling to p1 falling | | at least 0.15 ns |
+| strobe after the top plates settle to 0.5 mV | | at least 0 ns |
+
 ## Results
 
-Every figure below comes from one `signoff run signoff/flash.toml` on a clean clone of this release, read from `build/signoff/flash/spec/table.md`. Every netlist is the schematic, with estimated wire loads. The sigma rows draw 30 fixed-seed mismatch samples at tt.
+All figures below come from one run of `.ci/run` on a clean clone of commit 744f9e1 on 2026-12-20 (29.0 minutes of wall time and 173 CPU minutes on 8 cores). "Extracted" means the whole circuit with the extracted +375 mV comparator standing in all six channels, each with its own reference wiring, and the clock generator as a schematic with estimated wire loads; "schematic" means the block's hand-written netlist with its wire loads.
 
-| Figure | Limit | Result | Where | Bench |
+| Row | Specification | Design target | Result | Where, from |
 |---|---|---|---|---|
-| Threshold error, worst of the six | at most 20 mV | 3.75 mV (2.75 at tt, 1.75 at ff_hot) | ss_cold | ramp |
-| Code steps against the ramp | 0 | 0 | every corner | ramp |
-| Ramp sweeps that never crossed (project row) | 0 | 0 | every corner | ramp |
-| Wrong codes on a 4.84375 MHz sine at 10 MS/s | 0 | 0 | tt, ss_cold, ff_hot | sine |
-| Judged conversions of the sine (project row) | at least 48 | 52 | tt | sine |
-| Threshold sigma | at most 6 mV | 3.13 to 3.94 mV | tt | sigma |
-| Clock edge to valid d, 1 mV beyond threshold | at most 8 ns | 5.71 ns (4.54 at tt, 3.83 at ff_hot) | ss_cold | delay |
-| Input-referred noise with kT/C, a .noise estimate | at most 1.5 mV (0.8 stretch) | 0.98 mV at 27 C, 1.02 mV at 85 C | tt | noise |
-| Supply power at 10 MS/s | at most 150 µW (75 stretch) | 87.6 µW | tt | sine |
-| Supply current, clock held high | at most 2 µA | 0.049 µA | ff_hot | idle |
-| Reference charge per conversion | | 0.43 pC from vrefp, 0.35 pC into vrefn | tt | sine |
-| Model thresholds against transistors | at most 5 mV | not built yet | | |
+| threshold_error | at most 20 mV | 5 mV | 0.844 mV worst (0.406 tt, 0.719 ss_cold) | ff_hot, extracted, ramp |
+| monotonic | 0 code steps against the ramp | | 0 at every corner, hysteresis 0.000 mV | extracted, ramp |
+| function, function_typical | 0 code errors | | 0 of 52 judged conversions at every corner | extracted, sine |
+| sigma (six rows) | at most 6 mV | 4.5 mV | 3.18 (−75 mV) to 3.82 mV (+75 mV), 30 samples | tt, extracted, sigma |
+| delay | at most 8 ns | 6.5 ns | 7.52 ns worst (5.01 ns at tt) | ss_cold, extracted, delay |
+| delay_slow_hot (project) | at most 8 ns | | 7.52 ns at −20 C, 7.52 ns at 85 C | ss at 1.71 V, extracted, delay |
+| noise | at most 1.5 mV | 0.7 mV | 1.07 mV at 85 C, 1.01 mV at 27 C (estimate, see Benches) | tt, extracted channel in track, schematic preamp, noise |
+| noise_stretch | at most 0.8 mV | | missed: 1.07 mV | tt, as noise |
+| power | at most 150 µW | 70 µW | 147.0 µW | tt, extracted, sine |
+| power_stretch | at most 75 µW | | missed: 147.0 µW | tt, extracted, sine |
+| idle_current | at most 2 µA | 0.5 µA | 0.052 µA worst | ff_hot, extracted, idle |
+| junction (project) | | under 0.5 µA | 0.146 µA worst (0.129 tt, 0.118 ss_cold) | ff_hot, extracted, delay |
+| tracking_lag_cold (project) | | under 0.3 ns | 0.275 ns | ss_cold, schematic array, array |
+| sine_judged (project) | | at least 48 | 52 | tt, extracted, sine |
+| comparator_threshold | at most 20 mV | | 0.78 mV worst (0.47 tt) | ss_cold, extracted +375 mV channel, comparator |
+| drc, lvs, pex of flash_comparator | clean | | clean (KLayout deck and Magic full rules), LVS match, 674 fF of wiring | signoff/comparator.toml |
+| model_agreement, encoder rows | | | not built yet (Status) | |
 
-The ramp's thresholds, each the mean of the upward and downward fine crossings, which agree to within the 0.5 mV step at every corner (no hysteresis seen):
+The ramp's thresholds, each the mean of the upward and downward fine crossings (0.5 mV steps), from the same run:
 
 | Threshold | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| −375 mV (d0) | −372.25 mV | −371.25 mV | −373.25 mV |
-| −225 mV (d1) | −223.25 mV | −222.75 mV | −223.75 mV |
-| −75 mV (d2) | −74.25 mV | −74.25 mV | −74.75 mV |
-| +75 mV (d3) | +74.25 mV | +74.25 mV | +74.75 mV |
-| +225 mV (d4) | +223.25 mV | +222.75 mV | +223.75 mV |
-| +375 mV (d5) | +372.25 mV | +371.25 mV | +373.25 mV |
+| −375 mV (d0) | −375.03 mV | −374.28 mV | −375.16 mV |
+| −225 mV (d1) | −225.34 mV | −224.91 mV | −225.84 mV |
+| −75 mV (d2) | −75.22 mV | −74.91 mV | −75.22 mV |
+| +75 mV (d3) | +74.59 mV | +74.78 mV | +74.59 mV |
+| +225 mV (d4) | +224.72 mV | +224.28 mV | +224.72 mV |
+| +375 mV (d5) | +375.03 mV | +374.28 mV | +375.34 mV |
 
-The whole CI run (`.ci/run` on a clean clone, 8 cores) took 30.1 minutes and 144 CPU minutes.
+The sine bench's charge at tt, per conversion: 0.636 pC from vrefp, 0.404 pC into vrefn, and 0.514 pC from each input pin on average (0.89 pC at the peak).
+
+Block targets at the crossed corners (`signoff/blocks.toml`, schematics with their wire loads, same run; worst value and where):
+
+| Figure | Target | Worst |
+|---|---|---|
+| clk falling to p1e falling | at most 0.5 ns | 0.307 ns, ss_hot |
+| p1e falling to p1 falling | at least 0.15 ns | 0.526 ns, ff_cold_slowrc |
+| p1 to p2, p2 to p1, p2 to p1e gaps | at least 0.2 ns | 0.508 ns, ff_cold_slowrc |
+| p1b to p2b, p2b to p1b gaps | at least 0.2 ns | 0.296 ns, ff_cold_slowrc |
+| clk falling to strobe rising | at most 5.5 ns | 5.08 ns, ss_hot |
+| strobe to q at 0.8 mV, no wrong decision or glitch at ±0.1 mV | at most 2.5 ns, 0, 0 | 1.80 ns, ss_hot; 0; 0 |
+| tracking lag | under 0.3 ns | 0.215 ns, fs_lowv at −20 C |
+| reference and pin current of one array | under 0.5 µA | 0.063 µA, sf_lowv at 85 C |
+| strobe after the top plates settle | at least 0 ns | 0.113 ns, ff_cold_slowrc |
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| vinp, vinn | in | differential input, 0.9 V common mode, ±600 mV differential full scale |
-| vrefp, vrefn | in | references, 1.2 V and 0.6 V |
-| vcm | in | top-plate common mode, 0.9 V |
-| clk | in | master clock, 10 MHz, high while sampling |
-| d0 … d5 | out | thermometer outputs, d(k) high when vinp − vinn is above threshold k, valid before clk rises |
-| vdd, vss | supply | 1.8 V and ground |
+| Port | Direction | Range | Description |
+|---|---|---|---|
+| vinp, vinn | in | 0.6 to 1.2 V each | differential input, 0.9 V common mode, ±600 mV differential full scale |
+| vrefp, vrefn | in | 1.2 V and 0.6 V | references |
+| vcm | in | 0.9 V | top-plate common mode |
+| clk | in | 0 to vdd | master clock, 10 MHz, high while sampling |
+| d0 … d5 | out | 0 to vdd | thermometer outputs, d(k) high when vinp − vinn is above threshold k, valid before clk rises |
+| vdd, vss | supply | 1.71 to 1.89 V | supply and ground |
 
 | Output | Threshold | Units of the positive array on vrefp | Units of the negative array on vrefp |
 |---|---|---|---|
@@ -76,43 +119,72 @@ The whole CI run (`.ci/run` on a clean clone, 8 cores) took 30.1 minutes and 144
 
 ## Using it
 
-You need the SKY130 kit under `PDK_ROOT` (sky130A), ngspice, Python 3.11 with numpy, scipy and matplotlib, and the `signoff` command, which is the project's sign-off tool. `signoff` is not part of this repository; it must be on your `PATH`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`).
+You need the SKY130 kit under `PDK_ROOT` (sky130A), ngspice, Magic, KLayout, Python 3.11 and the `signoff` command, which is the project's sign-off tool. `signoff` is not part of this repository; it must be on your `PATH`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`).
+
+Every target first checks that the tools are there and builds its own Python environment under `build/venv` (numpy and pytest), before anything is simulated.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole circuit at the typical corner (sine, ramp and idle benches) and prints their results |
-| `make test` | what CI runs: the Python tests, then `signoff run signoff/flash.toml`, whole |
-| `make blocks` | the block benches of the clock generator and the comparator core, run by hand at tt |
+| `make` | draws and extracts the comparator, then runs the idle and sine benches of the whole circuit at the typical corner and prints their results, in about 7 minutes on an idle machine (425 s by hand, layout and extraction included) |
+| `make ramp` | the whole-circuit thresholds at the typical corner, about 9 minutes on an idle machine (526 s by hand, extraction included) |
+| `make test` | what CI runs: the Python tests, then `signoff run` on signoff/flash.toml, signoff/blocks.toml and signoff/comparator.toml |
+| `make blocks` | the block benches at the crossed corners (`signoff/blocks.toml`) |
+| `make layout` | writes build/layout/flash_comparator.gds from `layout/flash_comparator.tcl` |
+| `make extraction` | extracts the drawn comparator and merges its fingers for the whole-circuit benches |
+| `make layout-plot` | draws doc/flash_comparator.png |
 
-`.ci/run` installs what it needs (the Python packages in a virtual environment under `build/`, and ngspice from Debian if the machine has none) and calls `make test`.
+`.ci/run` installs what it needs (make, patch and ngspice from Debian if the machine has none) and calls `make test`.
+
+## Sign-off configurations
+
+| Configuration | Kind | Corners | What it judges |
+|---|---|---|---|
+| signoff/flash.toml | models | tt, ss_cold, ff_hot | the specification's rows and the project's own, whole circuit with the extracted comparator in every channel |
+| signoff/comparator.toml | analog | tt, ss_cold, ff_hot | DRC (KLayout and Magic), LVS and extraction of the drawn comparator, and the +375 mV channel's threshold |
+| signoff/blocks.toml | models | ss_hot, ff_hot_lowv, ff_cold_slowrc, sf_lowv and fs_lowv (the last two at −20 C and 85 C) | the block targets at the crossings of process, supply and temperature |
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, −20 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low). The crossed corners are ss_hot (ss, 1.71 V, 85 C, high), ff_hot_lowv (ff, 1.71 V, 85 C, low), ff_cold_slowrc (ff, 1.89 V, −20 C, high), and sf_lowv and fs_lowv (1.71 V, typical resistors and capacitors). Note that the kit's sf corner makes the PMOS slow.
 
 ## Benches
 
-Every whole-circuit bench starts from a supply ramp, drives the inputs from 200 Ω with 1 pF on each pin, loads each d with 50 fF, and feeds clk (100 ps edges), vrefp, vrefn and vcm through 50 Ω. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, −20 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, low).
+Every whole-circuit bench starts from a supply ramp, ramps its input sources with the supply, drives the inputs from 200 Ω with 1 pF on each pin, loads each d with 50 fF, and feeds clk (100 ps edges), vrefp, vrefn and vcm through 50 Ω.
 
 | Bench | File | What it measures |
 |---|---|---|
-| ramp | `benches/ramp.py` | whole circuit: 6 mV steps over ±30 mV around each ideal threshold, then 0.5 mV steps upward over ±4 mV around each coarse crossing, then downward over ±2 mV around each upward crossing; thresholds, worst error, hysteresis and code steps against the ramp |
-| sine | `benches/sine.sp`, `benches/sine_post.py` | whole circuit: 590 mV peak at exactly 4.84375 MHz (31/64 of the clock), 1.7° at the first judged sampling edge, 64 conversions after 2 discarded; code errors among conversions more than 30 mV from every threshold, judged count, supply power, reference charge |
+| ramp | `benches/ramp.py` | whole circuit: each threshold first from an eight-step search over ±40 mV on six channels with their own inputs, then 0.5 mV steps upward over ±3 mV around it and downward over ±2 mV around the upward crossing, as three whole-circuit runs side by side; thresholds, worst error, hysteresis and code steps against the ramp |
+| sine | `benches/sine.sp`, `benches/sine_post.py` | whole circuit: 590 mV peak at exactly 4.84375 MHz (31/64 of the clock), 64 conversions after 2 discarded, each judged against the pin voltage when p1e falls; code errors among conversions more than 30 mV from every threshold, judged count, supply power, reference charge, and the charge each input pin gives per conversion (mean and peak) |
 | sigma | `benches/sigma.sp`, `benches/search.spice` | six channels with their own inputs: an eight-step binary search over ±40 mV around each threshold, one mismatch sample a run |
-| delay | `benches/delay.sp`, `benches/delay_post.py` | the same search, then each channel at its threshold ±1 mV after a conversion at the opposite full scale; clk falling to the last half-supply crossing of d |
-| noise | `benches/noise.sp` | a .noise estimate: sampled kT/C at the top plates in track, and the preamp biased at the strobe level that puts fp at mid-supply, integrated over 1/(2 T_int) |
+| delay | `benches/delay.sp`, `benches/delay_post.py` | the same search, then each channel at its threshold ±1 mV after a conversion at the opposite full scale; clk falling to the last half-supply crossing of d; and the mean current of vrefp, vrefn and every input pin over the settled conversion phase of the full-scale conversions |
+| noise | `benches/noise.sp` | a .noise estimate of the sampled kT/C at the top plates in track and of the preamp biased at the strobe level that puts fp at mid-supply, integrated over 1/(2 T_int); the latch's noise referred through the preamp's gain and the reference switches' noise at strobe are left out |
 | idle | `benches/idle.sp` | whole circuit: ten conversions, then clk held high for 2 µs; mean supply current over the last 1 µs and over each half of it |
+| array | `benches/blocks/array.sp` | one array loaded as in the comparator, with its wells at the kit's junction figures: lag of the sampled charge at mid-rail (.ac), and the reference and pin currents at ±600 mV with the clock generator |
+| settling | `benches/blocks/settling.sp` | six channels at their thresholds with the comparators' strobe held low: when each top-plate difference settles to 0.5 mV, against strobe |
+| clockgen | `benches/blocks/clockgen.sp` | the clock generator with the gate loads of six channels: every edge order and gap |
+| core | `benches/blocks/core.sp` | preamp, latch and SR latch with their wire loads: decisions at ±0.1 mV with no glitch of q, and strobe to q at 0.8 mV after the opposite full scale |
+| comparator | `benches/comparator.sp` | the drawn +375 mV channel with the clock generator: its threshold from an eight-step search |
 
-The ramp, sigma and delay benches include `benches/guard.spice`, whose breakpoints hold ngspice's time step under 100 ps while the comparators decide (see `doc/design_notes.rst`). Measurements are in the `meldflash` Python package, tested by `pytest` on known signals (`tests/`).
+The ramp, sigma, delay and comparator benches include `benches/guard.spice`, which holds ngspice's time step under 90 ps from 2 ns to 8 ns after every sampling edge, where the comparators decide (see `doc/design_notes.rst`). Every transient deck runs with KLU except the noise deck, which KLU breaks. Measurements are in the `meldflash` Python package, tested by `pytest` on known signals (`tests/`).
+
+## Layout
+
+![flash_comparator layout](doc/flash_comparator.png)
+
+The comparator (67.3 × 73.5 µm, the bounding box of `make layout`) has its 16 units in a 4 × 4 common-centroid block inside a ring of dummy units tied to vss. The first k units of each side are centred exactly on the block for every even k and within half a pitch for odd k, because each channel puts a different count on vrefp. The per-unit switches sit in rows above and below the block, in their switched wells, and the preamp, latch, SR latch and strobe inverter in a column beside it, with their matched pairs interdigitated between dummies.
 
 ## Status
 
-This is a first cut on schematics. Every binding row that has a bench is met at every corner it names, on the schematic. The stretch rows are missed: the noise estimate is 1.02 mV against 0.8 mV, and the supply power is 87.6 µW against 75 µW.
+`signoff run signoff/flash.toml` ends in SIGNOFF OPEN: every failing item stands in `signoff/pending`, and nothing else fails. `signoff/blocks.toml` and `signoff/comparator.toml` end in SIGNOFF PASS.
 
-Still to come, each listed in `signoff/pending` with its reason: the drawn +375 mV comparator and its own configuration (DRC, LVS, extraction), the real-number SystemVerilog model and its agreement row, the thermometer-to-binary encoder with its bench, reset test and OpenROAD flow, the datasheet, and the planted faults that belong to those parts. `signoff run` therefore ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`, and this release is not signed off.
+Open, because they are not built yet: the real-number SystemVerilog model and its bench (model_agreement), the thermometer-to-binary encoder with its bench, reset test and OpenROAD flow (the six encoder rows), the datasheet, and the planted faults that come with the model and the encoder.
 
-One design budget that is not a row of the specification is open: the sampled charge lags the input by 0.43 ns at ss_cold and mid-rail (`benches/blocks/switches.sp`), against the 0.3 ns the plan allows. The sine bench meets function at every corner with that lag.
+Missed stretch rows, printed by every run: noise_stretch (1.07 mV against 0.8 mV; about twice the preamp's integration capacitance would be needed) and power_stretch (147.0 µW against 75 µW; the clock generator and the gates and wires it drives take the larger part, see Supply power with the drawn comparator in `doc/design_notes.rst`).
+
+CI runs in 29.0 minutes on 8 cores, against the project's aim of 30, with little margin; the model bench still has to fit.
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, with the case that covers each finding.
-- `doc/design_notes.rst`: design failures met on the way, with cause and fix.
+- `doc/design_review.rst`: the reviews of the plan and of the first cut, with the case that covers each finding.
+- `doc/design_notes.rst`: design and layout failures met on the way, with cause and fix, and the CPU time of the benches.
 
 ## References
 
