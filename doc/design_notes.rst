@@ -124,9 +124,10 @@ KLU pivot threshold
    hand with a second run beside it: 5,979 s of CPU against 3,275 s for the previous
    layout). The time points barely changed, but the Newton iterations doubled: one
    search pass took 3,240 iterations over 475 time points, against 1,905 over 439 with
-   the previous layout's coupling capacitors in the same netlist, and the extra
-   iterations came while the comparators hold their decisions and during the first
-   10 ns of the supply ramp, about ten a time point where two had done. With a 1 ns
+   the previous layout's coupling capacitors in the same netlist. The extra
+   iterations came while the comparators hold their decisions, about ten a time
+   point where two had done, and in the first 10 ns of the supply ramp, which took
+   four times the time points. With a 1 ns
    step limit, so that the time points match, the same pass took 2,563 iterations
    with KLU, 2,144 with the default sparse solver and 2,161 with KLU at
    ``pivrel=0.1``, so the cause was KLU's round-off under its default pivot threshold
