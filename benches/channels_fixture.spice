@@ -1,11 +1,6 @@
 * meldflash six channels with their own inputs
 
-* KLU solves the extracted comparators' matrices about 1.6 times faster than the
-* default sparse solver. With its default pivot threshold (1e-3) its round-off kept
-* Newton iterating to the limit on every step while the comparators hold, twice the
-* iterations of the sparse solver; pivrel=0.1 brings it back to the sparse solver's
-* count. KLU must stay out of .noise decks, which it breaks.
-.option klu pivrel=0.1
+.include solver.spice
 
 * supply, references and vcm ramp up together from 0 V
 Vdd vdd 0 pwl(0 0 100n {vdd})

@@ -3,9 +3,7 @@
 .include ../circuits/flash_channels.spice
 .include guard.spice
 
-* KLU, faster on the extracted comparator; pivrel=0.1 against its round-off (see
-* benches/fixture.spice)
-.option klu pivrel=0.1
+.include solver.spice
 
 * supply, references and vcm ramp up together from 0 V
 Vdd vdd 0 pwl(0 0 100n {vdd})

@@ -2,9 +2,7 @@
 .include ../../circuits/flash_channels.spice
 .include comparator_loads.spice
 
-* KLU, faster on the extracted comparator; pivrel=0.1 against its round-off (see
-* benches/fixture.spice)
-.option klu pivrel=0.1
+.include ../solver.spice
 
 * ramp the supply, references and vcm up together from 0 V
 Vdd vdd 0 pwl(0 0 100n {vdd})

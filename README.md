@@ -163,7 +163,7 @@ Every whole-circuit bench starts from a supply ramp, ramps its input sources wit
 | core | `benches/blocks/core.sp` | preamp, latch and SR latch with their wire loads: decisions at ±0.1 mV with no glitch of q, and strobe to q at 0.8 mV after the opposite full scale |
 | comparator | `benches/comparator.sp` | the drawn +375 mV channel with the clock generator: its threshold from an eight-step search |
 
-The ramp, sigma, delay and comparator benches include `benches/guard.spice`, which holds ngspice's time step under 90 ps from 2 ns to 8 ns after every sampling edge, where the comparators decide (see `doc/design_notes.rst`). Every transient deck runs with KLU except the noise deck, which KLU breaks. Measurements are in the `meldflash` Python package, tested by `pytest` on known signals (`tests/`).
+The ramp, sigma, delay and comparator benches include `benches/guard.spice`, which holds ngspice's time step under 90 ps from 2 ns to 8 ns after every sampling edge, where the comparators decide (see `doc/design_notes.rst`). The decks that carry the extracted comparator (the whole-circuit and six-channel fixtures, the comparator and the settling bench) run with KLU, set once in `benches/solver.spice`; the noise deck, which KLU breaks, and the small array, clock generator and core decks use ngspice's default solver. Measurements are in the `meldflash` Python package, tested by `pytest` on known signals (`tests/`).
 
 ## Layout
 
