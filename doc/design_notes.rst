@@ -581,7 +581,11 @@ After the switches went to l = 0.15 µm it took 35.1 minutes and 220 CPU minutes
 because the searches on the six-channel fixture needed twice the Newton iterations
 under KLU's default pivot threshold (KLU pivot threshold, above). With
 ``pivrel=0.1`` the run of 744f9e1 took 29.0 minutes and 173 CPU minutes, for the
-three configurations side by side.
+three configurations side by side, and the run of 0554abb, which only moved the
+solver option into ``benches/solver.spice`` and gave the same figures, took
+31.0 minutes and 187 CPU minutes. In that run the flash configuration's spec check
+took 1,448 s and its fault check, which reruns the sine at tt with the planted
+fault, 383 s after it.
 
 The block benches are short. At ss_hot one run takes about 2.5 s of ngspice CPU for
 the clock generator, 4.1 s for the array and 29 s for the settling bench. A comparator

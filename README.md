@@ -179,7 +179,7 @@ Open, because they are not built yet: the real-number SystemVerilog model and it
 
 Missed stretch rows, printed by every run: noise_stretch (1.07 mV against 0.8 mV; about twice the preamp's integration capacitance would be needed) and power_stretch (147.0 µW against 75 µW; the clock generator and the gates and wires it drives take the larger part, see Supply power with the drawn comparator in `doc/design_notes.rst`).
 
-CI runs in 29.0 minutes on 8 cores, against the project's aim of 30, with little margin; the model bench still has to fit.
+CI on a clean clone took 29.0 minutes (173 CPU minutes) on 744f9e1 and 31.0 minutes (187 CPU minutes) on 0554abb, which changed only where the solver option is written and gave the same figures. The project's aim of 30 minutes is therefore met by one run and missed by the other; the hard limit is 120. The flash configuration's spec check (24 minutes) and then its fault rerun of the sine at tt (6.4 minutes) are the serial path. The model bench still has to fit.
 
 ## Documents
 
