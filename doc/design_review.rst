@@ -197,7 +197,8 @@ tried the README's commands on a fresh clone.
        breakpoints. KLU runs at ``pivrel=0.1``, which halves the Newton
        iterations of the searches on the extracted comparator.
      - CPU time of the whole CI in ``doc/design_notes.rst``: the clean-clone
-       run of 744f9e1 took 29.0 minutes.
+       runs of 744f9e1 and 0554abb took 29.0 and 31.0 minutes, so the
+       30-minute aim is not held with margin.
    * - 20
      - At power-up the fixtures held an input pin up to 1.2 V above a p-well's
        deep n-well still at 0 V, and Magic extracts that junction as a linear
