@@ -12,15 +12,16 @@ export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical ramp test pytest signoff blocks tools layout layout-plot extraction clean
+.PHONY: all typical ramp test pytest signoff blocks tools layout layout-plot extraction datasheet clean
 
 all: typical
 
 # check the tools before anything simulates
 tools:
-	@for tool in ngspice signoff magic patch python3; do \
+	@for tool in ngspice signoff magic patch python3 iverilog vvp yosys openroad klayout; do \
 	    command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; \
 	done
+	@test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" || { echo "make: no OpenROAD flow under $${FLOW_HOME:-/opt/orfs/flow}" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "make: no sky130A kit under $(PDK_ROOT)" >&2; exit 1; }
 
 # install the measurement package in its own environment
@@ -76,6 +77,14 @@ layout-plot: layout
 extraction: layout $(VENV)/installed
 	$(SIGNOFF) extract $(COMPARATOR) flash_comparator
 	$(PYTHON) -m meldflash.netlist build/extracted/flash_comparator.spice build/extracted/flash_comparator_merged.spice
+
+# datasheet plots from the last whole run of signoff/flash.toml
+$(VENV)/doc-installed: $(VENV)/installed
+	$(PYTHON) -m pip install --quiet -e ".[doc]"
+	touch $@
+
+datasheet: $(VENV)/doc-installed
+	$(PYTHON) doc/plots.py --root .
 
 clean:
 	rm -rf build spec

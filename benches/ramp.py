@@ -46,6 +46,12 @@ def convert(name, windows, vdd):
     return [rows[channel] for channel in range(len(windows))]
 
 
+def record(table, name, windows, rows):
+    """Add each channel's own bit at every input of its window to the transfer table."""
+    for channel, (window, bits) in enumerate(zip(windows, rows)):
+        table.extend(f"{name},{channel},{value * 1e3:.3f},{bit}" for value, bit in zip(window, bits[:, channel]))
+
+
 def read_sweeps(windows, rows, step):
     """Each channel's crossing in its own window, and the code steps against every sweep."""
     found, reversals = [], 0
@@ -65,14 +71,22 @@ def main():
         print(f"ramp: coarse {name} at {found * 1e3:+.2f} mV{'' if crossed else ', never bracketed'}", file=sys.stderr)
 
     # fine, upward: 0.5 mV steps over 6 mV around each coarse threshold, on the whole circuit
+    table = ["pass,channel,input_mv,d"]
     windows = [sweep(found, FINE_SPAN, FINE_STEP) for found in coarse]
-    up, reversals = read_sweeps(windows, convert("fine_up", windows, vdd), FINE_STEP)
+    rows = convert("fine_up", windows, vdd)
+    record(table, "fine_up", windows, rows)
+    up, reversals = read_sweeps(windows, rows, FINE_STEP)
 
     # fine, downward: 0.5 mV steps over 4 mV around each upward crossing, on the upward
     # pass's grid, which holds any hysteresis up to 2 mV and reports more as a miss
     windows = [sweep(found.value + FINE_STEP / 2, RETURN_SPAN, FINE_STEP)[::-1] for found in up]
-    down, count = read_sweeps(windows, convert("fine_down", windows, vdd), FINE_STEP)
+    rows = convert("fine_down", windows, vdd)
+    record(table, "fine_down", windows, rows)
+    down, count = read_sweeps(windows, rows, FINE_STEP)
     reversals += count
+
+    # the datasheet's transfer plot reads each channel's bits
+    (spice.corner()[0] / "transfer.csv").write_text("\n".join(table) + "\n")
     found = [(rising.value + falling.value) / 2 for rising, falling in zip(up, down)]
     hysteresis = [rising.value - falling.value for rising, falling in zip(up, down)]
     for name, rising, falling in zip(spice.THRESHOLD_NAMES, up, down):

@@ -1,0 +1,314 @@
+"""Real-number model from block runs, its sine record, and the whole circuit's thresholds."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from meldflash import delay, edges, model, raw, spice
+
+OVERDRIVES = (1e-3, 10e-3)
+FULL_SCALE = 0.6
+WINDOW = 6e-3
+HALVINGS = 5
+SEED = 1
+
+
+def step_points(names):
+    """PWL points, in control-language variables, that ramp with the supply to the first
+    level and hold level k for conversion k, changing 45 ns before each sampling edge."""
+    points = ["0 0", f"100n $&{names[0]}"]
+    for index in range(1, len(names)):
+        start = (spice.FIRST_EDGE + index * spice.PERIOD - 45e-9) * 1e9
+        points += [f"{start:.2f}n $&{names[index - 1]}", f"{start + 1:.2f}n $&{names[index]}"]
+    return " ".join(points)
+
+
+def block_deck():
+    """The six-channel search, then eight conversions of every channel in the same run: each
+    timed conversion, at an overdrive beyond the channel's own threshold, follows one at the
+    opposite full scale. One process, because building the circuit costs about 20 s."""
+    plan, expected = [], []
+    for overdrive in OVERDRIVES:
+        plan += [-FULL_SCALE, overdrive, FULL_SCALE, -overdrive]
+        expected += [0, 1, 1, 0]
+    lines = ["let found = (lo + hi) / 2", "let crossed = (seen_low gt 0) and (seen_high gt 0)"]
+    for channel in range(6):
+        lines += [f"let x = found[{channel}]", f'echo "found{channel} = $&x"',
+                  f"let x = crossed[{channel}]", f'echo "crossed{channel} = $&x"']
+        names = []
+        for index, level in enumerate(plan):
+            value = f"{level}" if abs(level) == FULL_SCALE else f"found[{channel}] + ({level})"
+            lines += [f"let p{index} = ({value}) / 2", f"let n{index} = -({value}) / 2"]
+            names.append(str(index))
+        # the search leaves the level sources at its last input; the step sources carry the input
+        lines.append(f"alter @v.xin{channel}.vp[pwl] = [ 0 0 100n 0.9 ]")
+        lines.append(f"alter @v.xin{channel}.vn[pwl] = [ 0 0 100n 0.9 ]")
+        lines.append(f"alter @v.xin{channel}.vstepp[pwl] = [ {step_points(['p' + name for name in names])} ]")
+        lines.append(f"alter @v.xin{channel}.vstepn[pwl] = [ {step_points(['n' + name for name in names])} ]")
+    saved = ["v(clk)", "v(strobe)"] + [f"v(d{k})" for k in range(6)]
+    for name in spice.THRESHOLD_NAMES:
+        saved += [f"v(x{name}.xcomparator.{node})" for node in ("top_p", "top_n", "fp", "fn")]
+    deck = (spice.head("meldflash model, thresholds, decision times and attenuation of each channel", spice.CHANNELS)
+            + f'.include "{spice.ROOT}/benches/search.spice"\n'
+            + ".control\n" + "\n".join(lines) + "\n"
+            + f"tran 10n {spice.FIRST_EDGE + (len(plan) - 1) * spice.PERIOD + 52e-9:.4e}\n"
+            + f"write block.raw {' '.join(saved)}\n.endc\n.end\n")
+    return deck, plan, expected
+
+
+def read_found(log):
+    values = dict(spice.RESULT.findall(log))
+    try:
+        return (np.array([float(values[f"found{k}"]) for k in range(6)]),
+                np.array([float(values[f"crossed{k}"]) > 0.5 for k in range(6)]))
+    except (KeyError, ValueError) as missing:
+        raise spice.SimulationError(f"the block run printed no usable {missing}") from None
+
+
+def read_block(plot, found, plan, expected, vdd):
+    """Decision times, attenuation and integration time of each channel."""
+    time = plot.time
+    edges_at = spice.FIRST_EDGE + np.arange(len(plan)) * spice.PERIOD
+    strobe_quarter = edges.following(edges_at, edges.crossings(time, plot["strobe"], vdd / 4, "rising"), 10e-9)
+    strobe_half = edges.following(edges_at, edges.crossings(time, plot["strobe"], vdd / 2, "rising"), 10e-9)
+    timed = [index for index, level in enumerate(plan) if abs(level) != FULL_SCALE]
+
+    points, alphas, integration = [], [], []
+    for channel, name in enumerate(spice.THRESHOLD_NAMES):
+        for index in timed:
+            value = delay.decision_delay(time, plot["clk"], plot[f"d{channel}"], vdd, edges_at[index], expected[index])
+            if value >= delay.NO_DECISION_NS:
+                raise spice.SimulationError(f"{name}: no decision at {plan[index] * 1e3:+.1f} mV beyond the threshold")
+            points.append((channel, plan[index], value))
+
+        # attenuation from the top plates' difference at two inputs of each sign, so
+        # offsets and kickback common to both cancel
+        prefix = f"x{name}.xcomparator."
+        difference = edges.value_at(time, plot[prefix + "top_p"] - plot[prefix + "top_n"], strobe_quarter)
+        slopes = []
+        for first, second in ((timed[0], timed[2]), (timed[1], timed[3])):
+            slopes.append(-(difference[second] - difference[first]) / (plan[second] - plan[first]))
+        alphas.append(np.mean(slopes))
+
+        # preamp integration: strobe at half supply until the outputs' mean falls through it
+        middle = (plot[prefix + "fp"] + plot[prefix + "fn"]) / 2
+        falls = edges.following(strobe_half[timed], edges.crossings(time, middle, vdd / 2, "falling"), 5e-9)
+        integration.append(np.mean(falls - strobe_half[timed]))
+    return points, np.array(alphas), np.array(integration)
+
+
+def noise_deck():
+    """The noise bench's method for every channel: kT/C of the six channels in track on a
+    shared input, and the preamp alone at the strobe level that holds its outputs mid-supply."""
+    _, netlist, header, _ = spice.corner()
+    channels = "".join(f"X{name} vinp vinn vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d{k} vdd 0 flash_channel_{name}\n"
+                       f"Cd{k} d{k} 0 50f\n" for k, name in enumerate(spice.THRESHOLD_NAMES))
+    control = "".join(f"noise v(x{name}.xcomparator.top_n, x{name}.xcomparator.top_p) vsp dec 20 1k 100g\n"
+                      f"setplot noise{2 * k + 2}\nlet const.ktc{k} = onoise_total\n"
+                      for k, name in enumerate(spice.THRESHOLD_NAMES))
+    return f"""* meldflash model, noise of each channel
+.include "{header}"
+.include "{netlist}"
+.include "{spice.ROOT}/circuits/flash_channels.spice"
+.include "{spice.ROOT}/circuits/flash_preamp.spice"
+
+* six channels in track on the shared input
+Vsp vinp_source 0 0.9 ac 1
+Vsn vinn_source 0 0.9
+Rsp vinp_source vinp 200
+Rsn vinn_source vinn 200
+Cpinp vinp 0 1p
+Cpinn vinn 0 1p
+Vrefp vrefp_source 0 1.2
+Rrefp vrefp_source vrefp 50
+Vrefn vrefn_source 0 0.6
+Rrefn vrefn_source vrefn 50
+Vcm vcm_source 0 0.9
+Rcm vcm_source vcm 50
+Vdd vdd 0 {{vdd}}
+Vp1 p1 0 {{vdd}}
+Vp1b p1b 0 0
+Vp1e p1e 0 {{vdd}}
+Vp1eb p1eb 0 0
+Vp2 p2 0 0
+Vp2b p2b 0 {{vdd}}
+Vstrobe strobe 0 0
+{channels}
+* preamp alone with the extracted wire of fp and fn
+Vpin pin 0 0.87 ac 1
+Vpinn pinn 0 0.87
+Vpstrobe pstrobe 0 0.9
+Xpreamp pin pinn pstrobe pfp pfn vdd 0 flash_preamp
+Cw_pfp pfp 0 11f
+Cw_pfn pfn 0 11f
+
+.control
+{"".join(f"let ktc{k} = 0{chr(10)}" for k in range(6))}let white = 0
+{control}
+dc vpstrobe 0.4 1.6 0.01
+let half = v(vdd)[0] / 2
+meas dc strobe_bias when v(pfp)=$&half fall=1
+alter vpstrobe dc = $&strobe_bias
+noise v(pfp, pfn) vpin dec 20 1k 10g
+setplot noise{2 * len(spice.THRESHOLD_NAMES) + 1}
+let index = 80
+let at = frequency[index]
+let const.white = inoise_spectrum[index]
+echo "preamp white level taken at $&at Hz"
+setplot const
+{"".join(f'echo "ktc{k} = $&ktc{k}"{chr(10)}' for k in range(6))}echo "white = $&white"
+.endc
+.end
+"""
+
+
+def read_noise(log):
+    values = dict(spice.RESULT.findall(log))
+    try:
+        return np.array([float(values[f"ktc{k}"]) for k in range(6)]), float(values["white"])
+    except (KeyError, ValueError) as missing:
+        raise spice.SimulationError(f"the noise deck printed no usable {missing}") from None
+
+
+def whole_search(found, vdd):
+    """Each channel's threshold on the whole circuit through the shared input, by halvings
+    of a window centred on its block result. Every pass starts from a supply ramp and
+    converts once for each channel, after one dummy conversion; all passes run in one
+    process, because building the circuit costs about 20 s."""
+    reads = [spice.FIRST_EDGE + (channel + 1) * spice.PERIOD + 49e-9 for channel in range(6)]
+    inputs = ["0"] + [str(channel) for channel in range(6)]
+    # A vector set by its plot's name inside the loop must exist beforehand.
+    control = [
+        f"compose center values {' '.join(f'({value:.7f})' for value in found)}",
+        f"let lo = center - {WINDOW}", f"let hi = center + {WINDOW}",
+        "let seen_low = vector(6) * 0", "let seen_high = vector(6) * 0",
+        "let invalid = 0", "let x = 0", "let pass = 0", "let mid = center",
+        *[f"let {pin}{index} = 0" for pin in "pn" for index in range(len(inputs))],
+        f"while pass < {HALVINGS}",
+        "  let const.mid = (const.lo + const.hi) / 2",
+        *[f"  let const.p{index} = 0.9 + const.mid[{channel}] / 2" for index, channel in enumerate(inputs)],
+        *[f"  let const.n{index} = 0.9 - const.mid[{channel}] / 2" for index, channel in enumerate(inputs)],
+        f"  alter @vinp[pwl] = [ {step_points([f'const.p{index}' for index in range(len(inputs))])} ]",
+        f"  alter @vinn[pwl] = [ {step_points([f'const.n{index}' for index in range(len(inputs))])} ]",
+        f"  tran 10n {spice.FIRST_EDGE + 6 * spice.PERIOD + 52e-9:.4e}",
+        *[f"  meas tran level{channel} find v(d{channel}) at={reads[channel]:.4e}" for channel in range(6)],
+        "  let supply = v(vdd)[length(v(vdd)) - 1]",
+        "  compose levels values level0 level1 level2 level3 level4 level5",
+        "  let decision = levels gt (supply / 2)",
+        "  let const.invalid = const.invalid + 6 * mean((levels gt 0.1 * supply) and (levels lt 0.9 * supply))",
+        "  let const.hi = decision * const.mid + (1 - decision) * const.hi",
+        "  let const.lo = (1 - decision) * const.mid + decision * const.lo",
+        "  let const.seen_high = const.seen_high + decision",
+        "  let const.seen_low = const.seen_low + 1 - decision",
+        "  destroy",
+        "  let const.pass = const.pass + 1",
+        "end",
+        "setplot const",
+        *[line for channel in range(6) for line in (
+            f"let x = (lo[{channel}] + hi[{channel}]) / 2", f'echo "whole{channel} = $&x"',
+            f"let x = hi[{channel}] - lo[{channel}]", f'echo "step{channel} = $&x"',
+            f"let x = seen_low[{channel}]", f'echo "low{channel} = $&x"',
+            f"let x = seen_high[{channel}]", f'echo "high{channel} = $&x"')],
+        'echo "invalid = $&invalid"',
+    ]
+    deck = (spice.head("meldflash model, whole-circuit search") + "Vinp vinp_source 0 pwl(0 0 100n 0.9)\n"
+            + "Vinn vinn_source 0 pwl(0 0 100n 0.9)\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    log, seconds = spice.run_log("whole", deck)
+    values = dict(spice.RESULT.findall(log))
+    try:
+        middle, step, seen_low, seen_high = (np.array([float(values[f"{key}{channel}"]) for channel in range(6)])
+                                             for key in ("whole", "step", "low", "high"))
+        invalid = float(values["invalid"])
+    except (KeyError, ValueError) as missing:
+        raise spice.SimulationError(f"the whole-circuit search printed no usable {missing}") from None
+    if invalid > 0:
+        raise spice.SimulationError(f"{invalid:.0f} decisions of the whole-circuit search read between the logic levels")
+
+    # a window that never brackets its threshold reports its edge plus one step
+    result = np.where(seen_high > 0, middle, found + WINDOW + step)
+    result = np.where(seen_low > 0, result, found - WINDOW - step)
+    return result, (seen_low > 0) & (seen_high > 0), seconds
+
+
+def start_record(folder):
+    """Compile the model and its sine record and start it; it runs beside the searches."""
+    compiled = folder / "record.vvp"
+    sources = [spice.ROOT / "model" / "flash_model.sv", spice.ROOT / "model" / "flash_record.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *map(str, sources)], check=True, cwd=folder)
+    return subprocess.Popen(["vvp", "-n", str(compiled), "+parameters=parameters.txt"], cwd=folder, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+
+def main():
+    folder, _, _, vdd = spice.corner()
+
+    # Block threshold of each channel, each with its own input, then decision times at
+    # two overdrives, the attenuation and the preamp's integration time. The noise of
+    # every channel runs beside it, in a deck of its own because KLU breaks .noise.
+    deck, plan, expected = block_deck()
+    logs, seconds = spice.logs_together({"block": deck, "noise": noise_deck()})
+    print(f"model: block and noise runs took {seconds:.0f} s of CPU", file=sys.stderr)
+    found, bracketed = read_found(logs["block"])
+    for name, value, crossed in zip(spice.THRESHOLD_NAMES, found, bracketed):
+        print(f"model: block {name} at {value * 1e3:+.2f} mV{'' if crossed else ', never bracketed'}", file=sys.stderr)
+    points, alphas, integration = read_block(raw.read(folder / "block.raw"), found, plan, expected, vdd)
+
+    # input-referred noise sigma of each channel: kT/C and the integrated preamp noise
+    ktc, white = read_noise(logs["noise"])
+    sigmas = np.sqrt(ktc ** 2 + white ** 2 / (2 * integration)) / alphas
+
+    # fit and write the model's parameters
+    table = np.array(points)
+    fits = [model.fit_decision(table[table[:, 0] == channel, 1], table[table[:, 0] == channel, 2]) for channel in range(6)]
+    t0s, taus = np.array(fits).T
+    model.write_parameters(folder / "parameters.txt", found - spice.IDEAL, sigmas, t0s, taus,
+                           comments=[f"written by benches/model.py at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}",
+                                     "offset from a search on the six-channel fixture, sigma from .noise of the "
+                                     "sampling network and the preamp, t0 and tau from decisions at 1 and 10 mV"])
+    (folder / "decisions.csv").write_text("channel,overdrive_mv,delay_ns\n" + "".join(
+        f"{int(channel)},{overdrive * 1e3:.3f},{value:.4f}\n" for channel, overdrive, value in points))
+
+    # the model's record runs while the whole circuit is searched
+    record = start_record(folder)
+    try:
+        whole, whole_crossed, seconds = whole_search(found, vdd)
+    except BaseException:
+        record.kill()
+        raise
+    print(f"model: whole-circuit search took {seconds:.0f} s of CPU", file=sys.stderr)
+    output = record.communicate()[0]
+    (folder / "record.log").write_text(output)
+    if record.returncode != 0:
+        raise spice.SimulationError(f"the model's record failed (exit {record.returncode}); see {folder / 'record.log'}")
+    counts, samples, amplitude = model.read_record(output)
+    thresholds = model.code_density(counts, amplitude)
+
+    # figures
+    for channel, name in enumerate(spice.THRESHOLD_NAMES):
+        print(f"model: {name} block {found[channel] * 1e3:+.2f}, whole circuit {whole[channel] * 1e3:+.2f}, "
+              f"model {thresholds[channel] * 1e3:+.2f} mV", file=sys.stderr)
+        print(f"offset_{name}_mv = {(found[channel] - spice.IDEAL[channel]) * 1e3:.3f}")
+        print(f"sigma_{name}_mv = {sigmas[channel] * 1e3:.3f}")
+        print(f"t0_{name}_ns = {t0s[channel]:.3f}")
+        print(f"tau_{name}_ns = {taus[channel]:.4f}")
+        print(f"model_threshold_{name}_mv = {thresholds[channel] * 1e3:.3f}")
+        print(f"circuit_threshold_{name}_mv = {whole[channel] * 1e3:.3f}")
+    print(f"alpha = {np.mean(alphas):.4f}")
+    print(f"t_int_ns = {np.mean(integration) * 1e9:.4f}")
+    channel, gap = model.worst_gap(thresholds, whole)
+    print(f"threshold_gap_mv = {abs(gap) * 1e3:.3f}")
+    print(f"gap_channel = {channel}")
+    channel, error = model.worst_gap(thresholds, spice.IDEAL)
+    print(f"histogram_error_mv = {abs(error) * 1e3:.3f}")
+    print(f"histogram_channel = {channel}")
+    print(f"record_samples = {samples}")
+    print(f"uncrossed = {int(np.sum(~bracketed) + np.sum(~whole_crossed))}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, subprocess.CalledProcessError, OSError) as failure:
+        sys.exit(f"model: {failure}")
