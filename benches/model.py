@@ -10,9 +10,10 @@ from meldflash import delay, edges, model, raw, spice
 
 OVERDRIVES = (1e-3, 10e-3)
 FULL_SCALE = 0.6
+SEARCH_WINDOW = 0.040
 WINDOW = 6e-3
 HALVINGS = 5
-SEED = 1
+GROUPS = ((0, 1), (2, 3), (4, 5))
 
 
 def step_points(names):
@@ -33,10 +34,12 @@ def block_deck():
     for overdrive in OVERDRIVES:
         plan += [-FULL_SCALE, overdrive, FULL_SCALE, -overdrive]
         expected += [0, 1, 1, 0]
-    lines = ["let found = (lo + hi) / 2", "let crossed = (seen_low gt 0) and (seen_high gt 0)"]
+    lines = ["let found = (lo + hi) / 2", "let step = hi - lo"]
     for channel in range(6):
         lines += [f"let x = found[{channel}]", f'echo "found{channel} = $&x"',
-                  f"let x = crossed[{channel}]", f'echo "crossed{channel} = $&x"']
+                  f"let x = step[{channel}]", f'echo "step{channel} = $&x"',
+                  f"let x = seen_low[{channel}]", f'echo "low{channel} = $&x"',
+                  f"let x = seen_high[{channel}]", f'echo "high{channel} = $&x"']
         names = []
         for index, level in enumerate(plan):
             value = f"{level}" if abs(level) == FULL_SCALE else f"found[{channel}] + ({level})"
@@ -51,7 +54,7 @@ def block_deck():
     for name in spice.THRESHOLD_NAMES:
         saved += [f"v(x{name}.xcomparator.{node})" for node in ("top_p", "top_n", "fp", "fn")]
     deck = (spice.head("meldflash model, thresholds, decision times and attenuation of each channel", spice.CHANNELS)
-            + f'.include "{spice.ROOT}/benches/search.spice"\n'
+            + f'.include "{spice.root()}/benches/search.spice"\n'
             + ".control\n" + "\n".join(lines) + "\n"
             + f"tran 10n {spice.FIRST_EDGE + (len(plan) - 1) * spice.PERIOD + 52e-9:.4e}\n"
             + f"write block.raw {' '.join(saved)}\n.endc\n.end\n")
@@ -59,16 +62,25 @@ def block_deck():
 
 
 def read_found(log):
+    """Each channel's block threshold and whether its search bracketed it. A threshold that
+    the window never brackets is reported one step beyond the window's edge."""
     values = dict(spice.RESULT.findall(log))
     try:
-        return (np.array([float(values[f"found{k}"]) for k in range(6)]),
-                np.array([float(values[f"crossed{k}"]) > 0.5 for k in range(6)]))
+        middle, step, low, high = (np.array([float(values[f"{key}{channel}"]) for channel in range(6)])
+                                   for key in ("found", "step", "low", "high"))
     except (KeyError, ValueError) as missing:
         raise spice.SimulationError(f"the block run printed no usable {missing}") from None
+    found = np.where(high > 0, middle, spice.IDEAL + SEARCH_WINDOW + step)
+    found = np.where(low > 0, found, spice.IDEAL - SEARCH_WINDOW - step)
+    return found, (low > 0) & (high > 0)
 
 
-def read_block(plot, found, plan, expected, vdd):
-    """Decision times, attenuation and integration time of each channel."""
+def read_block(plot, bracketed, plan, expected, vdd):
+    """Decision times, attenuation and integration time of each channel.
+
+    A channel whose search never bracketed its threshold is converted on the wrong side
+    of it and gets no decision times; its search already fails the bench's own row.
+    """
     time = plot.time
     edges_at = spice.FIRST_EDGE + np.arange(len(plan)) * spice.PERIOD
     strobe_quarter = edges.following(edges_at, edges.crossings(time, plot["strobe"], vdd / 4, "rising"), 10e-9)
@@ -77,7 +89,7 @@ def read_block(plot, found, plan, expected, vdd):
 
     points, alphas, integration = [], [], []
     for channel, name in enumerate(spice.THRESHOLD_NAMES):
-        for index in timed:
+        for index in timed if bracketed[channel] else ():
             value = delay.decision_delay(time, plot["clk"], plot[f"d{channel}"], vdd, edges_at[index], expected[index])
             if value >= delay.NO_DECISION_NS:
                 raise spice.SimulationError(f"{name}: no decision at {plan[index] * 1e3:+.1f} mV beyond the threshold")
@@ -111,8 +123,8 @@ def noise_deck():
     return f"""* meldflash model, noise of each channel
 .include "{header}"
 .include "{netlist}"
-.include "{spice.ROOT}/circuits/flash_channels.spice"
-.include "{spice.ROOT}/circuits/flash_preamp.spice"
+.include "{spice.root()}/circuits/flash_channels.spice"
+.include "{spice.root()}/circuits/flash_preamp.spice"
 
 * six channels in track on the shared input
 Vsp vinp_source 0 0.9 ac 1
@@ -172,32 +184,33 @@ def read_noise(log):
         raise spice.SimulationError(f"the noise deck printed no usable {missing}") from None
 
 
-def whole_search(found, vdd):
-    """Each channel's threshold on the whole circuit through the shared input, by halvings
-    of a window centred on its block result. Every pass starts from a supply ramp and
-    converts once for each channel, after one dummy conversion; all passes run in one
-    process, because building the circuit costs about 20 s."""
-    reads = [spice.FIRST_EDGE + (channel + 1) * spice.PERIOD + 49e-9 for channel in range(6)]
-    inputs = ["0"] + [str(channel) for channel in range(6)]
+def search_deck(group, found):
+    """Halvings of each group channel's window on the whole circuit. Every pass starts from
+    a supply ramp and converts once for each channel of the group, after a dummy conversion
+    at the first one's input."""
+    count = len(group)
+    inputs = [0] + list(range(count))
+    reads = [spice.FIRST_EDGE + (index + 1) * spice.PERIOD + 49e-9 for index in range(count)]
+
     # A vector set by its plot's name inside the loop must exist beforehand.
     control = [
-        f"compose center values {' '.join(f'({value:.7f})' for value in found)}",
+        f"compose center values {' '.join(f'({found[channel]:.7f})' for channel in group)}",
         f"let lo = center - {WINDOW}", f"let hi = center + {WINDOW}",
-        "let seen_low = vector(6) * 0", "let seen_high = vector(6) * 0",
+        f"let seen_low = vector({count}) * 0", f"let seen_high = vector({count}) * 0",
         "let invalid = 0", "let x = 0", "let pass = 0", "let mid = center",
         *[f"let {pin}{index} = 0" for pin in "pn" for index in range(len(inputs))],
         f"while pass < {HALVINGS}",
         "  let const.mid = (const.lo + const.hi) / 2",
-        *[f"  let const.p{index} = 0.9 + const.mid[{channel}] / 2" for index, channel in enumerate(inputs)],
-        *[f"  let const.n{index} = 0.9 - const.mid[{channel}] / 2" for index, channel in enumerate(inputs)],
+        *[f"  let const.p{index} = 0.9 + const.mid[{slot}] / 2" for index, slot in enumerate(inputs)],
+        *[f"  let const.n{index} = 0.9 - const.mid[{slot}] / 2" for index, slot in enumerate(inputs)],
         f"  alter @vinp[pwl] = [ {step_points([f'const.p{index}' for index in range(len(inputs))])} ]",
         f"  alter @vinn[pwl] = [ {step_points([f'const.n{index}' for index in range(len(inputs))])} ]",
-        f"  tran 10n {spice.FIRST_EDGE + 6 * spice.PERIOD + 52e-9:.4e}",
-        *[f"  meas tran level{channel} find v(d{channel}) at={reads[channel]:.4e}" for channel in range(6)],
+        f"  tran 10n {spice.FIRST_EDGE + count * spice.PERIOD + 52e-9:.4e}",
+        *[f"  meas tran level{index} find v(d{channel}) at={reads[index]:.4e}" for index, channel in enumerate(group)],
         "  let supply = v(vdd)[length(v(vdd)) - 1]",
-        "  compose levels values level0 level1 level2 level3 level4 level5",
+        f"  compose levels values {' '.join(f'level{index}' for index in range(count))}",
         "  let decision = levels gt (supply / 2)",
-        "  let const.invalid = const.invalid + 6 * mean((levels gt 0.1 * supply) and (levels lt 0.9 * supply))",
+        f"  let const.invalid = const.invalid + {count} * mean((levels gt 0.1 * supply) and (levels lt 0.9 * supply))",
         "  let const.hi = decision * const.mid + (1 - decision) * const.hi",
         "  let const.lo = (1 - decision) * const.mid + decision * const.lo",
         "  let const.seen_high = const.seen_high + decision",
@@ -206,25 +219,38 @@ def whole_search(found, vdd):
         "  let const.pass = const.pass + 1",
         "end",
         "setplot const",
-        *[line for channel in range(6) for line in (
-            f"let x = (lo[{channel}] + hi[{channel}]) / 2", f'echo "whole{channel} = $&x"',
-            f"let x = hi[{channel}] - lo[{channel}]", f'echo "step{channel} = $&x"',
-            f"let x = seen_low[{channel}]", f'echo "low{channel} = $&x"',
-            f"let x = seen_high[{channel}]", f'echo "high{channel} = $&x"')],
+        *[line for index, channel in enumerate(group) for line in (
+            f"let x = (lo[{index}] + hi[{index}]) / 2", f'echo "whole{channel} = $&x"',
+            f"let x = hi[{index}] - lo[{index}]", f'echo "step{channel} = $&x"',
+            f"let x = seen_low[{index}]", f'echo "low{channel} = $&x"',
+            f"let x = seen_high[{index}]", f'echo "high{channel} = $&x"')],
         'echo "invalid = $&invalid"',
     ]
-    deck = (spice.head("meldflash model, whole-circuit search") + "Vinp vinp_source 0 pwl(0 0 100n 0.9)\n"
-            + "Vinn vinn_source 0 pwl(0 0 100n 0.9)\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    log, seconds = spice.run_log("whole", deck)
-    values = dict(spice.RESULT.findall(log))
+    return (spice.head(f"meldflash model, whole-circuit search of d{group[0]} to d{group[-1]}")
+            + "Vinp vinp_source 0 pwl(0 0 100n 0.9)\nVinn vinn_source 0 pwl(0 0 100n 0.9)\n"
+            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def whole_search(found):
+    """Each channel's threshold on the whole circuit through the shared input, by halvings
+    of a window centred on its block result. The groups of channels run side by side,
+    which cuts the bench's serial path, the longest part of the planted-fault check."""
+    decks = {f"whole_{group[0]}{group[-1]}": search_deck(group, found) for group in GROUPS}
+    logs, seconds = spice.logs_together(decks)
+    values = {}
+    for name, log in logs.items():
+        printed = dict(spice.RESULT.findall(log))
+        try:
+            if float(printed["invalid"]) > 0:
+                raise spice.SimulationError(f"{name}: {printed['invalid']} decisions read between the logic levels")
+        except (KeyError, ValueError):
+            raise spice.SimulationError(f"{name} printed no usable count of invalid decisions") from None
+        values.update(printed)
     try:
         middle, step, seen_low, seen_high = (np.array([float(values[f"{key}{channel}"]) for channel in range(6)])
                                              for key in ("whole", "step", "low", "high"))
-        invalid = float(values["invalid"])
     except (KeyError, ValueError) as missing:
         raise spice.SimulationError(f"the whole-circuit search printed no usable {missing}") from None
-    if invalid > 0:
-        raise spice.SimulationError(f"{invalid:.0f} decisions of the whole-circuit search read between the logic levels")
 
     # a window that never brackets its threshold reports its edge plus one step
     result = np.where(seen_high > 0, middle, found + WINDOW + step)
@@ -235,7 +261,7 @@ def whole_search(found, vdd):
 def start_record(folder):
     """Compile the model and its sine record and start it; it runs beside the searches."""
     compiled = folder / "record.vvp"
-    sources = [spice.ROOT / "model" / "flash_model.sv", spice.ROOT / "model" / "flash_record.sv"]
+    sources = [spice.root() / "model" / "flash_model.sv", spice.root() / "model" / "flash_record.sv"]
     subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *map(str, sources)], check=True, cwd=folder)
     return subprocess.Popen(["vvp", "-n", str(compiled), "+parameters=parameters.txt"], cwd=folder, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -253,16 +279,21 @@ def main():
     found, bracketed = read_found(logs["block"])
     for name, value, crossed in zip(spice.THRESHOLD_NAMES, found, bracketed):
         print(f"model: block {name} at {value * 1e3:+.2f} mV{'' if crossed else ', never bracketed'}", file=sys.stderr)
-    points, alphas, integration = read_block(raw.read(folder / "block.raw"), found, plan, expected, vdd)
+    points, alphas, integration = read_block(raw.read(folder / "block.raw"), bracketed, plan, expected, vdd)
 
     # input-referred noise sigma of each channel: kT/C and the integrated preamp noise
     ktc, white = read_noise(logs["noise"])
     sigmas = np.sqrt(ktc ** 2 + white ** 2 / (2 * integration)) / alphas
 
     # fit and write the model's parameters
+    # A channel with no decision times takes the mean fit of the others.
+    if not np.any(bracketed):
+        raise spice.SimulationError("no channel's block search bracketed its threshold")
     table = np.array(points)
-    fits = [model.fit_decision(table[table[:, 0] == channel, 1], table[table[:, 0] == channel, 2]) for channel in range(6)]
-    t0s, taus = np.array(fits).T
+    fits = np.array([model.fit_decision(table[table[:, 0] == channel, 1], table[table[:, 0] == channel, 2])
+                     if bracketed[channel] else (np.nan, np.nan) for channel in range(6)])
+    fits[~bracketed] = np.mean(fits[bracketed], axis=0)
+    t0s, taus = fits.T
     model.write_parameters(folder / "parameters.txt", found - spice.IDEAL, sigmas, t0s, taus,
                            comments=[f"written by benches/model.py at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}",
                                      "offset from a search on the six-channel fixture, sigma from .noise of the "
@@ -273,7 +304,7 @@ def main():
     # the model's record runs while the whole circuit is searched
     record = start_record(folder)
     try:
-        whole, whole_crossed, seconds = whole_search(found, vdd)
+        whole, whole_crossed, seconds = whole_search(found)
     except BaseException:
         record.kill()
         raise

@@ -7,7 +7,9 @@ import numpy as np
 from meldflash import spice, threshold
 
 FINE_STEP = 0.5e-3
-FINE_SPAN = 3e-3
+# The whole circuit's crossings lay within 1.25 mV of the six-channel search's at every
+# corner (clean-clone CI run of 744f9e1), so the upward window spans +/-2 mV.
+FINE_SPAN = 2e-3
 RETURN_SPAN = 2e-3
 
 # channels that share one whole-circuit run: three runs go side by side, which cuts the
@@ -70,7 +72,7 @@ def main():
     for name, found, crossed in zip(spice.THRESHOLD_NAMES, coarse, bracketed):
         print(f"ramp: coarse {name} at {found * 1e3:+.2f} mV{'' if crossed else ', never bracketed'}", file=sys.stderr)
 
-    # fine, upward: 0.5 mV steps over 6 mV around each coarse threshold, on the whole circuit
+    # fine, upward: 0.5 mV steps over 4 mV around each coarse threshold, on the whole circuit
     table = ["pass,channel,input_mv,d"]
     windows = [sweep(found, FINE_SPAN, FINE_STEP) for found in coarse]
     rows = convert("fine_up", windows, vdd)

@@ -365,6 +365,58 @@ Preamp noise
    whose top plates attenuate more, the clean-clone CI run of 744f9e1 gives 1.01 mV
    and 1.07 mV. The 0.8 mV stretch row needs about twice the capacitance.
 
+Model and logic
+---------------
+
+The model bench (``benches/model.py``) takes each channel's threshold from a search on
+the six-channel fixture, its decision time at 1 mV and 10 mV beyond that threshold (each
+after a conversion at the opposite full scale), the array's attenuation and the preamp's
+integration time from the same run, and each channel's input-referred noise from .noise
+of the six channels in track and of the preamp, as the noise bench does. It writes the
+model's parameters, runs a 2^20-sample sine record through ``model/flash_model.sv`` in
+Icarus, and searches the whole circuit's own thresholds through the shared input.
+
+Level sources after a search
+   The first single-run block deck converted every channel near twice its threshold,
+   so the timed conversions of the three negative channels all read 0 and those of the
+   positive ones all read 1. The search leaves each channel's level sources at its last
+   input, and the timed conversions added their steps to it. The deck now sets the level
+   sources back to 0.9 V before it sets the steps.
+
+Vectors set through their plot
+   In the model's noise deck, ``let const.ktc0 = onoise_total`` made no vector, because
+   ``ktc0`` did not exist yet, and the deck stopped at the first ``echo`` of it. Every
+   vector that a control block sets as ``const.NAME`` is now made before the first
+   analysis.
+
+Circuits of a planted fault
+   signoff plants a fault in a copy of the project, but the measurement package stays
+   installed from the original. The model bench first took its decks' circuits from the
+   package's own folder, so with the d2 fault planted in a clone, its block search still
+   found d2 at -75.47 mV (``signoff sim signoff/flash.toml model --corner tt`` in the
+   patched clone). ``meldflash.spice.root()`` now takes the folder that signoff starts the
+   bench in, and refuses a folder without ``circuits/flash.spice``.
+
+Parameter file under Icarus 12
+   Debian's Icarus 12 rejects ``continue`` and ``$fgets`` into a string, which the
+   model's first file reader used. It now reads each line into a packed vector and skips
+   any line that starts with no number, so it compiles under Icarus 12 and 13.
+
+Building the circuit by hand
+   ngspice builds a circuit of extracted comparators in a time that grows with the
+   square of their count (``Subckt and Param expansion``: 1.1, 2.9, 6.9 and 15.8 s for
+   1, 2, 4 and 6 comparators), unless ``ngbehavior`` is ``hsa``, which signoff sets.
+   A six-channel deck run by hand without it spends about 22 s before the first time
+   point and about 3 s with it. Set ``set ngbehavior=hsa`` in ``.spiceinit`` when you run
+   a deck by hand.
+
+Integration time in the model
+   The model's noise sigma (0.86 mV at tt) is lower than the noise bench's estimate
+   (1.01 mV at 27 C), because its preamp integration time comes from the six-channel
+   fixture, where the clock generator drives six comparators as in the whole circuit
+   and the strobe rises more slowly: 0.915 ns against 0.686 ns with the noise bench's
+   single channel. The noise bench's figure is the one that the noise row judges.
+
 Layout
 ------
 

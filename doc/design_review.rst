@@ -237,3 +237,38 @@ tried the README's commands on a fresh clone.
      - ``make`` and ``make test`` build their own environment under ``build/``
        and check the tools before anything simulates.
      - ``make`` on a clean clone with an empty HOME.
+   * - 25
+     - A planted circuit fault would have been simulated nowhere by the command
+       benches: signoff plants it in a copy of the project, and the decks took
+       their circuits from the folder of the installed measurement package. The
+       d2 fault planted in a clone left the model's d2 threshold at -75.47 mV.
+     - serious
+     - Command benches take the circuits from the folder that signoff starts
+       them in (``meldflash.spice.root()``).
+     - ``tests/test_spice.py``; the d2 fault of ``signoff/flash.toml``.
+   * - 26
+     - With the d2 fault planted, the model bench stopped with an error (no
+       decision of d2 at 1 mV beyond a threshold that its search never
+       bracketed), and signoff counts a crash as no catch.
+     - serious
+     - A channel whose block search never brackets its threshold is reported
+       one step beyond the window's edge, takes the mean decision-time fit of
+       the other channels, and counts in ``uncrossed``; the bench prints every
+       figure.
+     - the d2 fault (``histogram_error``); project row ``model_crossed``.
+   * - 27
+     - The model's first file reader used ``continue`` and ``$fgets`` into a
+       string, which Debian's Icarus 12 rejects, and ``.ci/run`` installs
+       Icarus from Debian when a machine has none.
+     - minor
+     - The reader takes each line into a packed vector and skips lines that
+       start with no number.
+     - the model and encoder benches, compiled under Icarus 12 and 13 by hand.
+   * - 28
+     - Each planted fault reruns its bench after every other bench has run, so
+       the model bench's length at tt adds to the CI time once more.
+     - minor
+     - The model bench runs its noise deck beside the block run and its three
+       whole-circuit searches side by side, with the model's record beside
+       them; the flash configuration starts its longest benches first.
+     - CI time, recorded in ``doc/design_notes.rst`` (CPU time).

@@ -11,7 +11,6 @@ import numpy as np
 
 from meldflash import edges, raw
 
-ROOT = Path(__file__).resolve().parents[1]
 THRESHOLD_NAMES = ("m375", "m225", "m75", "p75", "p225", "p375")
 IDEAL = np.array([-0.375, -0.225, -0.075, 0.075, 0.225, 0.375])
 
@@ -24,6 +23,18 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 
 class SimulationError(RuntimeError):
     pass
+
+
+def root():
+    """The project whose circuits a bench simulates: the folder that signoff starts it in.
+
+    Not the package's own folder, because signoff plants a fault in a copy of the project
+    while the installed package stays where it was built.
+    """
+    folder = Path.cwd()
+    if not (folder / "circuits" / "flash.spice").is_file():
+        raise SimulationError(f"{folder} holds no circuits/flash.spice: start the bench from the project's root")
+    return folder
 
 
 def corner():
@@ -46,9 +57,10 @@ def head(title, fixture=WHOLE):
     """
     _, netlist, header, _ = corner()
     circuits, bench = fixture
+    project = root()
     return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
-                      *(f'.include "{ROOT}/circuits/{name}"' for name in circuits),
-                      f'.include "{ROOT}/benches/{bench}"', f'.include "{ROOT}/benches/guard.spice"', ""])
+                      *(f'.include "{project}/circuits/{name}"' for name in circuits),
+                      f'.include "{project}/benches/{bench}"', f'.include "{project}/benches/guard.spice"', ""])
 
 
 def run(name, deck):
@@ -107,7 +119,7 @@ def search(name):
     Returns the thresholds in volts and whether each search bracketed its threshold.
     """
     deck = (head(f"meldflash six-channel search, {name}", CHANNELS)
-            + f'.include "{ROOT}/benches/search.spice"\n'
+            + f'.include "{root()}/benches/search.spice"\n'
             + ".control\nlet found = (lo + hi) / 2\nlet crossed = (seen_low gt 0) and (seen_high gt 0)\n"
             + "".join(f"let x = found[{k}]\necho \"found{k} = $&x\"\nlet x = crossed[{k}]\necho \"crossed{k} = $&x\"\n"
                       for k in range(6))

@@ -73,3 +73,17 @@ def test_staircase_ramps_with_the_supply():
         assert levels[0] == 0.0 and times[0] == 0.0
         assert np.interp(50e-9, times, levels) == pytest.approx(level / 2)
         assert np.interp(100e-9, times, levels) == pytest.approx(level)
+
+
+def test_root_is_the_working_folder(tmp_path, monkeypatch):
+    # a fault is planted in a copy, so the circuits come from where the bench starts
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "flash.spice").write_text("* flash\n")
+    monkeypatch.chdir(tmp_path)
+    assert spice.root() == tmp_path
+
+
+def test_root_refuses_a_folder_without_the_circuits(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(spice.SimulationError):
+        spice.root()

@@ -2,7 +2,7 @@
 
 meldflash is the 2.5-bit sub-ADC that decides the stage code of one stage of a 9-bit, 10 MS/s pipeline converter for a CMOS image sensor, in SKY130 at 1.8 V. Six dynamic comparators compare the differential input with ±75, ±225 and ±375 mV. Each comparator holds its threshold in charge on its own array of eight 20 fF MIM units per side, which samples the input against vcm and then switches its bottom plates to a fixed mix of vrefp and vrefn. There is no resistor string, no preamp bias and no static path from supply to ground.
 
-Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1. The +375 mV comparator is drawn, and its extracted netlist stands in all six channels, each with its own reference wiring. The clock generator and the top-level wiring are schematics with estimated wire loads. The model, the encoder and the datasheet are still to come (see Status).
+Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1. The +375 mV comparator is drawn, and its extracted netlist stands in all six channels, each with its own reference wiring. The clock generator and the top-level wiring are schematics with estimated wire loads. A real-number SystemVerilog model (`model/flash_model.sv`) takes its offsets, noise and decision times from block runs at each corner and runs long sine records, and the thermometer-to-binary encoder (`rtl/flash_encoder.sv`) is the only logic. The [datasheet](doc/datasheet.md) describes the IP for its user.
 
 ## Block diagram
 
@@ -119,7 +119,7 @@ Block targets at the crossed corners (`signoff/blocks.toml`, schematics with the
 
 ## Using it
 
-You need the SKY130 kit under `PDK_ROOT` (sky130A), ngspice, Magic, KLayout, Python 3.11 and the `signoff` command, which is the project's sign-off tool. `signoff` is not part of this repository; it must be on your `PATH`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`).
+You need the SKY130 kit under `PDK_ROOT` (sky130A), ngspice with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` (default /opt/orfs/flow), Python 3.11 and the `signoff` command, which is the project's sign-off tool. `signoff` is not part of this repository; it must be on your `PATH`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list (`signoff/pending`).
 
 Every target first checks that the tools are there and builds its own Python environment under `build/venv` (numpy and pytest), before anything is simulated.
 
@@ -132,8 +132,9 @@ Every target first checks that the tools are there and builds its own Python env
 | `make layout` | writes build/layout/flash_comparator.gds from `layout/flash_comparator.tcl` |
 | `make extraction` | extracts the drawn comparator and merges its fingers for the whole-circuit benches |
 | `make layout-plot` | draws doc/flash_comparator.png |
+| `make datasheet` | draws the datasheet's plots into doc/ from the last whole run of signoff/flash.toml (installs matplotlib into build/venv) |
 
-`.ci/run` installs what it needs (make, patch and ngspice from Debian if the machine has none) and calls `make test`.
+`.ci/run` installs what it needs (make, patch, ngspice and Icarus Verilog from Debian if the machine has none) and calls `make test`.
 
 ## Sign-off configurations
 
