@@ -22,6 +22,7 @@ tools:
 	    command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; \
 	done
 	@test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" || { echo "make: no OpenROAD flow under $${FLOW_HOME:-/opt/orfs/flow}" >&2; exit 1; }
+	@test -f "$$(dirname $$(command -v ngspice))/../lib/ngspice/ivlng.so" || { echo "make: ngspice has no ivlng.so for d_cosim" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "make: no sky130A kit under $(PDK_ROOT)" >&2; exit 1; }
 
 # install the measurement package in its own environment

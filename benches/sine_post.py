@@ -6,12 +6,15 @@ from pathlib import Path
 
 import numpy as np
 
-from meldflash import edges, raw, sine
+from meldflash import edges, raw, register, sine
 
 DISCARDED = 2
 CONVERSIONS = 64
 VALID = 0.1
 SAMPLING_WINDOW = 2e-9
+REGISTER_READ = 40e-9
+PERIOD = 100e-9
+POWER_START = 350e-9
 
 
 def main():
@@ -47,14 +50,41 @@ def main():
     high, low = levels > (1 - VALID) * vdd, levels < VALID * vdd
     codes = np.where((high | low).all(axis=1), high.sum(axis=1), -1)
 
-    errors, judged = sine.judge(vin, codes)
+    # read the code that the encoder registered on the clk rise ending each conversion,
+    # 10 ns before the next sampling edge
+    try:
+        bits = [plot[f"code{bit}"] for bit in (2, 1, 0)]
+        registered = register.read_codes(time, bits, ends + REGISTER_READ, vdd, VALID)
+    except (KeyError, ValueError) as failure:
+        sys.exit(f"sine: registered code: {failure}")
+
+    # judge both, and count a conversion once when either code is wrong
+    thermometer_errors, judged = sine.judge(vin, codes)
+    register_errors, _ = sine.judge(vin, registered)
+    either = np.where(registered == codes, codes, register.INVALID)
+    errors, _ = sine.judge(vin, either)
     print(f"sine: {CONVERSIONS} conversions, {judged} judged, {errors} wrong", file=sys.stderr)
-    for index in np.flatnonzero(codes != sine.ideal_code(vin)):
+    ideal = sine.ideal_code(vin)
+    for index in np.flatnonzero((codes != ideal) | (registered != ideal)):
         print(f"sine: conversion {index + DISCARDED} at {falling[index] * 1e9:.2f} ns: vin {vin[index] * 1e3:+.1f} mV, "
-              f"code {codes[index]}, ideal {sine.ideal_code(vin[index])}", file=sys.stderr)
+              f"code {codes[index]}, registered {registered[index]}, ideal {ideal[index]}", file=sys.stderr)
     print(f"code_errors = {errors}")
+    print(f"thermometer_errors = {thermometer_errors}")
+    print(f"register_errors = {register_errors}")
     print(f"judged = {judged}")
     print(f"invalid_levels = {int((codes < 0).sum())}")
+    print(f"invalid_registered = {int((registered < 0).sum())}")
+
+    # Supply power and reference charge over the 64 judged conversions, by the trapezoid
+    # rule. ngspice's meas integ switches to Simpson's rule wherever two steps are equal,
+    # which moved the power by 0.85 % when the time points moved by 2 %.
+    window = np.array([POWER_START, POWER_START + CONVERSIONS * PERIOD])
+    supply = plot["vdd"][-1]
+    supply_charge = sine.charges(time, plot["i(vdd)"], window)[0]
+    print(f"power_uw = {-supply_charge / (CONVERSIONS * PERIOD) * supply * 1e6:.3f}")
+    for reference in ("vrefp", "vrefn"):
+        charge = sine.charges(time, plot[f"i({reference})"], window)[0]
+        print(f"{reference}_charge_pc = {-charge / CONVERSIONS * 1e12:.5f}")
 
     # charge that each input pin gives the sub-ADC in every sampling and conversion period
     for pin in ("vinp", "vinn"):

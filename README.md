@@ -152,7 +152,7 @@ Every whole-circuit bench starts from a supply ramp, ramps its input sources wit
 
 | Bench | File | What it measures |
 |---|---|---|
-| ramp | `benches/ramp.py` | whole circuit: each threshold first from an eight-step search over ±40 mV on six channels with their own inputs, then 0.5 mV steps upward over ±3 mV around it and downward over ±2 mV around the upward crossing, as three whole-circuit runs side by side; thresholds, worst error, hysteresis and code steps against the ramp |
+| ramp | `benches/ramp.py` | whole circuit: each threshold first from an eight-step search over ±40 mV on six channels with their own inputs, then 0.5 mV steps upward over ±2 mV around it and downward over ±2 mV around the upward crossing, as three whole-circuit runs side by side; thresholds, worst error, hysteresis and code steps against the ramp |
 | sine | `benches/sine.sp`, `benches/sine_post.py` | whole circuit: 590 mV peak at exactly 4.84375 MHz (31/64 of the clock), 64 conversions after 2 discarded, each judged against the pin voltage when p1e falls; code errors among conversions more than 30 mV from every threshold, judged count, supply power, reference charge, and the charge each input pin gives per conversion (mean and peak) |
 | sigma | `benches/sigma.sp`, `benches/search.spice` | six channels with their own inputs: an eight-step binary search over ±40 mV around each threshold, one mismatch sample a run |
 | delay | `benches/delay.sp`, `benches/delay_post.py` | the same search, then each channel at its threshold ±1 mV after a conversion at the opposite full scale; clk falling to the last half-supply crossing of d; and the mean current of vrefp, vrefn and every input pin over the settled conversion phase of the full-scale conversions |
@@ -163,6 +163,9 @@ Every whole-circuit bench starts from a supply ramp, ramps its input sources wit
 | clockgen | `benches/blocks/clockgen.sp` | the clock generator with the gate loads of six channels: every edge order and gap |
 | core | `benches/blocks/core.sp` | preamp, latch and SR latch with their wire loads: decisions at ±0.1 mV with no glitch of q, and strobe to q at 0.8 mV after the opposite full scale |
 | comparator | `benches/comparator.sp` | the drawn +375 mV channel with the clock generator: its threshold from an eight-step search |
+| model | `benches/model.py`, `model/flash_model.sv`, `model/flash_record.sv` | six channels with their own inputs: each threshold from the eight-step search, then conversions at 1 mV and 10 mV beyond it (each after the opposite full scale) for the decision time, the array's attenuation and the preamp's integration time; .noise of the six channels in track and of the preamp for each channel's noise sigma; the model's 2^20-sample sine record in Icarus, whose code density gives its thresholds; and the whole circuit's own thresholds, five halvings of ±6 mV through the shared input around each block threshold |
+| encoder | `benches/encoder.py`, `tb/flash_encoder_tb.sv`, `tb/flash_encoder_reset_tb.sv` | the encoder in Icarus: all 64 inputs, every thermometer with one bubble, and 1024 codes of the model driven by a sine; and a reset test that counts unknown output bits |
+| encoder_flow | `benches/encoder_flow.py`, `flow/` | the encoder through the OpenROAD flow on sky130hd at 10 MHz: route violations, and the worst setup and hold slack at the slow and fast corners with a 5 % derate |
 
 The ramp, sigma, delay and comparator benches include `benches/guard.spice`, which holds ngspice's time step under 90 ps from 2 ns to 8 ns after every sampling edge, where the comparators decide (see `doc/design_notes.rst`). The decks that carry the extracted comparator (the whole-circuit and six-channel fixtures, the comparator and the settling bench) run with KLU, set once in `benches/solver.spice`; the noise deck, which KLU breaks, and the small array, clock generator and core decks use ngspice's default solver. Measurements are in the `meldflash` Python package, tested by `pytest` on known signals (`tests/`).
 
