@@ -639,6 +639,26 @@ solver option into ``benches/solver.spice`` and gave the same figures, took
 took 1,448 s and its fault check, which reruns the sine at tt with the planted
 fault, 383 s after it.
 
+The model bench, the encoder in d_cosim, the encoder's bench and its flow came next.
+The model bench takes 11 to 13 CPU minutes a corner under the load of a whole run:
+about 250 s for the block run and the noise deck side by side, about 440 s for the
+three whole-circuit searches side by side, and about 90 s for the model's record in
+Icarus beside them. Against one search run it spends about 120 s more a corner. Run by
+hand beside other runs, the bench took 9.1 and 9.6 minutes at ff_hot and ss_cold with
+one search run, and 7.9 minutes at tt with three. The flow takes about 2.5 minutes on
+two threads, the encoder's bench seconds. To pay for them the ramp's upward fine pass
+went from ±3 mV to ±2 mV around the six-channel search's threshold, which saves 24
+conversions a corner. The whole circuit's crossings had lain within 1.25 mV of the
+coarse thresholds at every corner, and the ramp's thresholds stayed the same to the
+last digit. The clean-clone run of 0a70d5a then took 35.0 minutes and 224 CPU
+minutes. signoff starts the benches in the order of the rows that they serve, not in
+the order of ``[[bench]]`` in the configuration, so the model bench started after the
+sigma samples, 19.4 minutes in, and the spec check ended at 28.6 minutes with the
+model's three corners. The fault check then took 6.3 minutes, with the d2 fault's
+model run at tt (379 s) the longest of its three. At 224 CPU minutes the eight cores
+cannot finish the spec check in under 28 minutes, so the aim of 30 minutes is missed
+with this set of benches.
+
 The block benches are short. At ss_hot one run takes about 2.5 s of ngspice CPU for
 the clock generator, 4.1 s for the array and 29 s for the settling bench. A comparator
 core run takes about 24 s, because the core holds the step under 20 ps through its

@@ -270,5 +270,7 @@ tried the README's commands on a fresh clone.
      - minor
      - The model bench runs its noise deck beside the block run and its three
        whole-circuit searches side by side, with the model's record beside
-       them; the flash configuration starts its longest benches first.
+       them. signoff starts benches in the order of the rows that they serve,
+       so the model bench, whose row stands late in the specification's list,
+       still starts after the sigma samples.
      - CI time, recorded in ``doc/design_notes.rst`` (CPU time).

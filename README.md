@@ -48,40 +48,37 @@ The project's own targets, tighter than the specification's limits, and the figu
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 744f9e1 on 2026-12-20 (29.0 minutes of wall time and 173 CPU minutes on 8 cores). "Extracted" means the whole circuit with the extracted +375 mV comparator standing in all six channels, each with its own reference wiring, and the clock generator as a schematic with estimated wire loads; "schematic" means the block's hand-written netlist with its wire loads.
+All figures below come from one run of `.ci/run` on a clean clone of commit 0a70d5a on 2026-12-20 (35.0 minutes of wall time and 224 CPU minutes on 8 cores; see Status). "Extracted" means the whole circuit with the extracted +375 mV comparator standing in all six channels, each with its own reference wiring, and the clock generator as a schematic with estimated wire loads; "schematic" means the block's hand-written netlist with its wire loads; "model" means `model/flash_model.sv` in Icarus with the parameters that the model bench took at that corner. signoff's own reports label every row of the whole-circuit configuration "schematic", because the clock generator in it is one; the column below says what was simulated.
 
 | Row | Specification | Design target | Result | Where, from |
 |---|---|---|---|---|
 | threshold_error | at most 20 mV | 5 mV | 0.844 mV worst (0.406 tt, 0.719 ss_cold) | ff_hot, extracted, ramp |
 | monotonic | 0 code steps against the ramp | | 0 at every corner, hysteresis 0.000 mV | extracted, ramp |
-| function, function_typical | 0 code errors | | 0 of 52 judged conversions at every corner | extracted, sine |
+| function, function_typical | 0 code errors | | 0 at every corner, thermometer and registered code, among 52 judged conversions (51 at ff_hot) | extracted, encoder in d_cosim, sine |
 | sigma (six rows) | at most 6 mV | 4.5 mV | 3.18 (−75 mV) to 3.82 mV (+75 mV), 30 samples | tt, extracted, sigma |
-| delay | at most 8 ns | 6.5 ns | 7.52 ns worst (5.01 ns at tt) | ss_cold, extracted, delay |
+| delay | at most 8 ns | 6.5 ns | 7.52 ns worst (5.98 ns tt, 5.01 ns ff_hot) | ss_cold, extracted, delay |
 | delay_slow_hot (project) | at most 8 ns | | 7.52 ns at −20 C, 7.52 ns at 85 C | ss at 1.71 V, extracted, delay |
 | noise | at most 1.5 mV | 0.7 mV | 1.07 mV at 85 C, 1.01 mV at 27 C (estimate, see Benches) | tt, extracted channel in track, schematic preamp, noise |
 | noise_stretch | at most 0.8 mV | | missed: 1.07 mV | tt, as noise |
-| power | at most 150 µW | 70 µW | 147.0 µW | tt, extracted, sine |
-| power_stretch | at most 75 µW | | missed: 147.0 µW | tt, extracted, sine |
+| power | at most 150 µW | 70 µW | 148.8 µW | tt, extracted, sine |
+| power_stretch | at most 75 µW | | missed: 148.8 µW | tt, extracted, sine |
 | idle_current | at most 2 µA | 0.5 µA | 0.052 µA worst | ff_hot, extracted, idle |
+| model_agreement | at most 5 mV | 2 mV | 0.96 mV worst (0.60 tt, 0.20 ss_cold) | ff_hot, model against extracted, model |
+| histogram_error (project) | at most 20 mV | | 1.13 mV | tt, model, model |
+| model_crossed (project) | 0 | | 0 at every corner | extracted, model |
+| encoder_bench, encoder_vectors | 0 failures, at least 64 vectors | | 0 failures, 1130 vectors | RTL and model in Icarus, encoder |
+| encoder_reset | 0 unknown bits | | 0 | RTL in Icarus, encoder |
+| encoder_routing | 0 violations | | 0 | sky130hd, OpenROAD flow, encoder_flow |
+| encoder_setup, encoder_hold | no negative slack, 5 % derate | | 36.725 ns setup, 0.376 ns hold (worst of slow and fast) | sky130hd, OpenROAD flow, encoder_flow |
 | junction (project) | | under 0.5 µA | 0.146 µA worst (0.129 tt, 0.118 ss_cold) | ff_hot, extracted, delay |
 | tracking_lag_cold (project) | | under 0.3 ns | 0.275 ns | ss_cold, schematic array, array |
 | sine_judged (project) | | at least 48 | 52 | tt, extracted, sine |
 | comparator_threshold | at most 20 mV | | 0.78 mV worst (0.47 tt) | ss_cold, extracted +375 mV channel, comparator |
 | drc, lvs, pex of flash_comparator | clean | | clean (KLayout deck and Magic full rules), LVS match, 674 fF of wiring | signoff/comparator.toml |
-| model_agreement, encoder rows | | | not built yet (Status) | |
 
-The ramp's thresholds, each the mean of the upward and downward fine crossings (0.5 mV steps), from the same run:
+Supply power and charge are integrated by the trapezoid rule over the sine's 64 judged conversions. The sine bench's charge at tt, per conversion: 0.629 pC from vrefp, 0.408 pC into vrefn, and 0.514 pC from each input pin on average (0.89 pC at the peak).
 
-| Threshold | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| −375 mV (d0) | −375.03 mV | −374.28 mV | −375.16 mV |
-| −225 mV (d1) | −225.34 mV | −224.91 mV | −225.84 mV |
-| −75 mV (d2) | −75.22 mV | −74.91 mV | −75.22 mV |
-| +75 mV (d3) | +74.59 mV | +74.78 mV | +74.59 mV |
-| +225 mV (d4) | +224.72 mV | +224.28 mV | +224.72 mV |
-| +375 mV (d5) | +375.03 mV | +374.28 mV | +375.34 mV |
-
-The sine bench's charge at tt, per conversion: 0.636 pC from vrefp, 0.404 pC into vrefn, and 0.514 pC from each input pin on average (0.89 pC at the peak).
+The three planted faults are caught: the d4 channel's crossed inputs fail function_typical, the d2 unit on the wrong reference moves the model's d2 threshold to −34.7 mV and fails histogram_error at 40.3 mV (the same run prints a threshold gap of 6.4 mV and two searches that never bracketed), and the priority encoder fails encoder_bench. The layout fault of `signoff/comparator.toml` fails its LVS.
 
 Block targets at the crossed corners (`signoff/blocks.toml`, schematics with their wire loads, same run; worst value and where):
 
@@ -169,6 +166,27 @@ Every whole-circuit bench starts from a supply ramp, ramps its input sources wit
 
 The ramp, sigma, delay and comparator benches include `benches/guard.spice`, which holds ngspice's time step under 90 ps from 2 ns to 8 ns after every sampling edge, where the comparators decide (see `doc/design_notes.rst`). The decks that carry the extracted comparator (the whole-circuit and six-channel fixtures, the comparator and the settling bench) run with KLU, set once in `benches/solver.spice`; the noise deck, which KLU breaks, and the small array, clock generator and core decks use ngspice's default solver. Measurements are in the `meldflash` Python package, tested by `pytest` on known signals (`tests/`).
 
+## Model and logic
+
+The real-number model (`model/flash_model.sv`, SystemVerilog for Icarus) decides d[k] = 1 on every falling clk edge when vin − V(k) − offset(k) + n(k) > 0, where V(k) is the ideal threshold and n(k) a Gaussian draw of sigma(k) from a fixed seed, and d[k] changes t0(k) + tau(k) · ln(1 V / |overdrive|) after the edge. The model bench writes these parameters at each corner from its own block runs on the extracted comparator (`parameters.txt` in its run folder). In the run of 0a70d5a they were:
+
+| Corner | offset, worst channel | sigma | t0 | tau |
+|---|---|---|---|---|
+| tt | −1.09 mV (d1) | 0.86 mV | 5.52 to 5.53 ns | 0.053 to 0.055 ns |
+| ss_cold | ±0.47 mV (d0, d3 to d5) | 1.10 mV | 6.79 to 6.80 ns | 0.087 to 0.088 ns |
+| ff_hot | −1.41 mV (d0) | 0.88 to 0.95 mV | 4.72 to 4.77 ns | 0.021 to 0.030 ns |
+
+The model's sigma is the noise alone, and mismatch is left to the sigma bench. The encoder (`rtl/flash_encoder.sv`) counts the ones of d[5:0], so a single bubble moves the code by at most one, registers the count on the rising clk and resets asynchronously (rst_n low gives code 0):
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | in | 1 | master clock; code is registered on its rising edge, 50 ns after sampling ends |
+| rst_n | in | 1 | asynchronous reset, active low |
+| therm | in | 6 | d0 … d5 |
+| code | out | 3 | stage code N, 0 to 6 |
+
+`flow/run.sh` takes it through the OpenROAD flow scripts' stock sky130hd flow at 10 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty, a 5 % derate and a 0.2 ns hold margin. therm is timed from the falling clk edge with 10 ns of arrival (the 8 ns decision time and 2 ns of wiring). LVS of the routed block is left out, because the flow's `make lvs` fails as installed.
+
 ## Layout
 
 ![flash_comparator layout](doc/flash_comparator.png)
@@ -177,16 +195,15 @@ The comparator (67.3 × 73.5 µm, the bounding box of `make layout`) has its 16 
 
 ## Status
 
-`signoff run signoff/flash.toml` ends in SIGNOFF OPEN: every failing item stands in `signoff/pending`, and nothing else fails. `signoff/blocks.toml` and `signoff/comparator.toml` end in SIGNOFF PASS.
+`signoff run` ends in SIGNOFF PASS on signoff/flash.toml, signoff/blocks.toml and signoff/comparator.toml (clean-clone CI run of 0a70d5a), and `signoff/pending` holds nothing.
 
-Open, because they are not built yet: the real-number SystemVerilog model and its bench (model_agreement), the thermometer-to-binary encoder with its bench, reset test and OpenROAD flow (the six encoder rows), the datasheet, and the planted faults that come with the model and the encoder.
+Missed stretch rows, printed by every run: noise_stretch (1.07 mV against 0.8 mV; about twice the preamp's integration capacitance would be needed) and power_stretch (148.8 µW against 75 µW; the clock generator and the gates and wires it drives take the larger part, see Supply power with the drawn comparator in `doc/design_notes.rst`). The power row itself has 1.2 µW of margin at tt.
 
-Missed stretch rows, printed by every run: noise_stretch (1.07 mV against 0.8 mV; about twice the preamp's integration capacitance would be needed) and power_stretch (147.0 µW against 75 µW; the clock generator and the gates and wires it drives take the larger part, see Supply power with the drawn comparator in `doc/design_notes.rst`).
-
-CI on a clean clone took 29.0 minutes (173 CPU minutes) on 744f9e1 and 31.0 minutes (187 CPU minutes) on 0554abb, which changed only where the solver option is written and gave the same figures. The project's aim of 30 minutes is therefore met by one run and missed by the other; the hard limit is 120. The flash configuration's spec check (24 minutes) and then its fault rerun of the sine at tt (6.4 minutes) are the serial path. The model bench still has to fit.
+CI on a clean clone of 0a70d5a took 35.0 minutes and 224 CPU minutes, so the project's aim of 30 minutes is missed; the hard limit is 120. The flash configuration's spec check took 28.6 minutes, with the model bench, which signoff starts after the sigma samples because its row stands late in the specification, ending last, and its fault check then took 6.3 minutes, the d2 fault's model run at tt being the longest. At 224 CPU minutes on 8 cores the run cannot end before 28 minutes even with every core busy, and the fault check runs after the spec check. `doc/design_notes.rst` (CPU time) has what was cut and what each bench costs.
 
 ## Documents
 
+- `doc/datasheet.md`: the user's datasheet, with its plots (`make datasheet`).
 - `doc/design_review.rst`: the reviews of the plan and of the first cut, with the case that covers each finding.
 - `doc/design_notes.rst`: design and layout failures met on the way, with cause and fix, and the CPU time of the benches.
 
