@@ -29,7 +29,7 @@ def step_points(names):
 def block_deck():
     """The six-channel search, then eight conversions of every channel in the same run: each
     timed conversion, at an overdrive beyond the channel's own threshold, follows one at the
-    opposite full scale. One process, because building the circuit costs about 20 s."""
+    opposite full scale. One process, so that the circuit is built once."""
     plan, expected = [], []
     for overdrive in OVERDRIVES:
         plan += [-FULL_SCALE, overdrive, FULL_SCALE, -overdrive]

@@ -657,7 +657,9 @@ sigma samples, 19.4 minutes in, and the spec check ended at 28.6 minutes with th
 model's three corners. The fault check then took 6.3 minutes, with the d2 fault's
 model run at tt (379 s) the longest of its three. At 224 CPU minutes the eight cores
 cannot finish the spec check in under 28 minutes, so the aim of 30 minutes is missed
-with this set of benches.
+with this set of benches. The run of 987d6d6, which added the datasheet and changed no
+bench, took 34.0 minutes and 216 CPU minutes, with a spec check of 27.1 minutes and a
+fault check of 6.5 minutes, and gave the same figures.
 
 The block benches are short. At ss_hot one run takes about 2.5 s of ngspice CPU for
 the clock generator, 4.1 s for the array and 29 s for the settling bench. A comparator
