@@ -70,9 +70,7 @@ def read_found(log):
                                    for key in ("found", "step", "low", "high"))
     except (KeyError, ValueError) as missing:
         raise spice.SimulationError(f"the block run printed no usable {missing}") from None
-    found = np.where(high > 0, middle, spice.IDEAL + SEARCH_WINDOW + step)
-    found = np.where(low > 0, found, spice.IDEAL - SEARCH_WINDOW - step)
-    return found, (low > 0) & (high > 0)
+    return model.search_result(middle, step, low, high, spice.IDEAL, SEARCH_WINDOW)
 
 
 def read_block(plot, bracketed, plan, expected, vdd):
@@ -252,10 +250,7 @@ def whole_search(found):
     except (KeyError, ValueError) as missing:
         raise spice.SimulationError(f"the whole-circuit search printed no usable {missing}") from None
 
-    # a window that never brackets its threshold reports its edge plus one step
-    result = np.where(seen_high > 0, middle, found + WINDOW + step)
-    result = np.where(seen_low > 0, result, found - WINDOW - step)
-    return result, (seen_low > 0) & (seen_high > 0), seconds
+    return (*model.search_result(middle, step, seen_low, seen_high, found, WINDOW), seconds)
 
 
 def start_record(folder):

@@ -6,12 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from meldflash import edges, raw, register, sine
+from meldflash import raw, register, sine
 
-DISCARDED = 2
-CONVERSIONS = 64
-VALID = 0.1
-SAMPLING_WINDOW = 2e-9
 REGISTER_READ = 40e-9
 PERIOD = 100e-9
 POWER_START = 350e-9
@@ -23,38 +19,20 @@ def main():
     plot = raw.read(folder / "sine.raw")
     time = plot.time
 
-    # find the clock edges of the judged conversions
-    falling = edges.crossings(time, plot["clk"], vdd / 2, "falling")
-    rising = edges.crossings(time, plot["clk"], vdd / 2, "rising")
-    falling = falling[DISCARDED:DISCARDED + CONVERSIONS]
-    if len(falling) != CONVERSIONS:
-        sys.exit(f"sine: {len(falling)} sampling edges after the first {DISCARDED}, not {CONVERSIONS}")
-    ends = edges.following(falling, rising, 60e-9)
-    starts = rising[rising < falling[0]]
-    if not len(starts):
-        sys.exit("sine: no sampling phase before the first judged conversion")
-
-    # sample the pins where the top plates let go, when p1e falls
+    # judged conversions: input when p1e falls, thermometer before clk rises
     try:
-        instants = edges.following(falling, edges.crossings(time, plot["xflash.p1e"], vdd / 2, "falling"),
-                                   SAMPLING_WINDOW)
+        found = sine.conversions(plot, vdd)
     except ValueError as failure:
-        sys.exit(f"sine: p1e: {failure}")
-    vin = edges.value_at(time, plot["vinp"] - plot["vinn"], instants)
-    lag = (instants - falling) * 1e9
+        sys.exit(f"sine: {failure}")
+    falling, ends, vin, codes = found.falling, found.ends, found.vin, found.codes
+    lag = (found.instants - falling) * 1e9
     print(f"sine: p1e falls {lag.min():.3f} to {lag.max():.3f} ns after clk", file=sys.stderr)
-
-    # read d just before clk rises again; a level between the margins is a wrong code
-    read = ends - 1e-9
-    levels = np.stack([edges.value_at(time, plot[f"d{k}"], read) for k in range(6)], axis=1)
-    high, low = levels > (1 - VALID) * vdd, levels < VALID * vdd
-    codes = np.where((high | low).all(axis=1), high.sum(axis=1), -1)
 
     # read the code that the encoder registered on the clk rise ending each conversion,
     # 10 ns before the next sampling edge
     try:
         bits = [plot[f"code{bit}"] for bit in (2, 1, 0)]
-        registered = register.read_codes(time, bits, ends + REGISTER_READ, vdd, VALID)
+        registered = register.read_codes(time, bits, ends + REGISTER_READ, vdd, sine.VALID)
     except (KeyError, ValueError) as failure:
         sys.exit(f"sine: registered code: {failure}")
 
@@ -63,10 +41,10 @@ def main():
     register_errors, _ = sine.judge(vin, registered)
     either = np.where(registered == codes, codes, register.INVALID)
     errors, _ = sine.judge(vin, either)
-    print(f"sine: {CONVERSIONS} conversions, {judged} judged, {errors} wrong", file=sys.stderr)
+    print(f"sine: {len(codes)} conversions, {judged} judged, {errors} wrong", file=sys.stderr)
     ideal = sine.ideal_code(vin)
     for index in np.flatnonzero((codes != ideal) | (registered != ideal)):
-        print(f"sine: conversion {index + DISCARDED} at {falling[index] * 1e9:.2f} ns: vin {vin[index] * 1e3:+.1f} mV, "
+        print(f"sine: conversion {index + sine.DISCARDED} at {falling[index] * 1e9:.2f} ns: vin {vin[index] * 1e3:+.1f} mV, "
               f"code {codes[index]}, registered {registered[index]}, ideal {ideal[index]}", file=sys.stderr)
     print(f"code_errors = {errors}")
     print(f"thermometer_errors = {thermometer_errors}")
@@ -78,17 +56,17 @@ def main():
     # Supply power and reference charge over the 64 judged conversions, by the trapezoid
     # rule. ngspice's meas integ switches to Simpson's rule wherever two steps are equal,
     # which moved the power by 0.85 % when the time points moved by 2 %.
-    window = np.array([POWER_START, POWER_START + CONVERSIONS * PERIOD])
+    window = np.array([POWER_START, POWER_START + len(codes) * PERIOD])
     supply = plot["vdd"][-1]
     supply_charge = sine.charges(time, plot["i(vdd)"], window)[0]
-    print(f"power_uw = {-supply_charge / (CONVERSIONS * PERIOD) * supply * 1e6:.3f}")
+    print(f"power_uw = {-supply_charge / (len(codes) * PERIOD) * supply * 1e6:.3f}")
     for reference in ("vrefp", "vrefn"):
         charge = sine.charges(time, plot[f"i({reference})"], window)[0]
-        print(f"{reference}_charge_pc = {-charge / CONVERSIONS * 1e12:.5f}")
+        print(f"{reference}_charge_pc = {-charge / len(codes) * 1e12:.5f}")
 
     # charge that each input pin gives the sub-ADC in every sampling and conversion period
     for pin in ("vinp", "vinn"):
-        charge = sine.charges(time, plot[f"i({pin}_meter)"], np.append(starts[-1], ends)) * 1e12
+        charge = sine.charges(time, plot[f"i({pin}_meter)"], np.append(found.starts[-1], ends)) * 1e12
         print(f"{pin}_charge_pc = {np.mean(np.abs(charge)):.4f}")
         print(f"{pin}_charge_peak_pc = {np.max(np.abs(charge)):.4f}")
 

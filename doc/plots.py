@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meldflash import edges, raw, sine
+from meldflash import model, raw, sine
 from meldflash.errors import RawFileError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -26,11 +26,6 @@ DPI = 100
 LARGEST_KB = 100
 METADATA = {"Software": None, "Description": "Drawn by doc/plots.py from a run of signoff/flash.toml"}
 
-# sine bench, as benches/sine_post.py reads it
-DISCARDED = 2
-CONVERSIONS = 64
-VALID = 0.1
-SAMPLING_WINDOW = 2e-9
 VDD_TT = 1.8
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -171,24 +166,12 @@ def sine_codes(runs, values, values_path, out):
         raise PlotError(str(failure)) from None
     time = plot.time
 
-    # find the judged conversions and their sampling instants
-    falling = edges.crossings(time, plot["clk"], VDD_TT / 2, "falling")
-    rising = edges.crossings(time, plot["clk"], VDD_TT / 2, "rising")
-    falling = falling[DISCARDED:DISCARDED + CONVERSIONS]
-    if len(falling) != CONVERSIONS:
-        raise PlotError(f"{path}: {len(falling)} sampling edges after the first {DISCARDED}, not {CONVERSIONS}")
-    ends = edges.following(falling, rising, 60e-9)
-    instants = edges.following(falling, edges.crossings(time, plot["xflash.p1e"], VDD_TT / 2, "falling"),
-                               SAMPLING_WINDOW)
+    # the judged conversions, as the sine bench's post reads them
+    found = sine.conversions(plot, VDD_TT)
+    falling, ends, instants, sampled, codes = found.falling, found.ends, found.instants, found.vin, found.codes
     vin = plot["vinp"] - plot["vinn"]
-    sampled = edges.value_at(time, vin, instants)
-
-    # read the codes just before clk rises
-    levels = np.stack([edges.value_at(time, plot[f"d{k}"], ends - 1e-9) for k in range(6)], axis=1)
-    high, low = levels > (1 - VALID) * VDD_TT, levels < VALID * VDD_TT
-    codes = np.where((high | low).all(axis=1), high.sum(axis=1), -1)
     ideal = sine.ideal_code(sampled)
-    print(f"plots: {CONVERSIONS} conversions, {int(np.sum(codes != ideal))} codes off the ideal "
+    print(f"plots: {len(codes)} conversions, {int(np.sum(codes != ideal))} codes off the ideal "
           f"({errors:.0f} wrong among {judged:.0f} judged in values.csv)")
 
     # place code c midway between its thresholds, at (c - 3) * 150 mV
@@ -218,28 +201,13 @@ def sine_codes(runs, values, values_path, out):
     save(figure, out, "sine_codes.png")
 
 
-def parameters(path):
-    """Offset, sigma, t0 and tau of each channel, -375 mV first."""
-    rows = []
-    for line in existing(path).read_text().splitlines():
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != 4 or not all(re.fullmatch(NUMBER, field) for field in fields):
-            raise PlotError(f"{path}: line {line!r} is not offset_v sigma_v t0_ns tau_ns")
-        rows.append([float(field) for field in fields])
-    if len(rows) != 6:
-        raise PlotError(f"{path}: {len(rows)} channel lines, not 6")
-    return np.array(rows)
-
-
 def decision_time(runs, out):
     figure, axes = pyplot.subplots(1, 3, figsize=SIZE_IN, sharey=True)
     overdrive = np.logspace(-1, math.log10(600), 200)
     for corner, axis in zip(CORNERS, axes):
         folder = runs / "model" / corner
         print(f"plots: decision time at {corner} from {folder}")
-        model = parameters(folder / "parameters.txt")
+        fits = model.read_parameters(existing(folder / "parameters.txt"))
         path = folder / "decisions.csv"
         points = [(numeric(path, channel, int), numeric(path, mv), numeric(path, ns))
                   for channel, mv, ns in table(path, ("channel", "overdrive_mv", "delay_ns"))]
@@ -251,7 +219,7 @@ def decision_time(runs, out):
                 raise PlotError(f"{path}: no point of channel {channel}")
             if not np.all(np.isfinite(measured)) or np.any(measured[:, 0] == 0) or np.any(measured[:, 1] <= 0):
                 raise PlotError(f"{path}: channel {channel} has a zero overdrive, a delay under 0 or an undefined point")
-            _, _, t0, tau = model[channel]
+            _, _, t0, tau = fits[channel]
             axis.plot(overdrive, t0 + tau * np.log(1e3 / overdrive), color=color, linewidth=1,
                       label=label(channel) if corner == CORNERS[0] else None)
 
@@ -308,24 +276,23 @@ def code_density(runs, out):
     figure, (axis, below) = pyplot.subplots(2, 1, figsize=SIZE_IN, sharex=True, height_ratios=(2, 1))
     codes = np.arange(CODES)
     width = 0.8 / len(CORNERS)
-    names = [f"code{code}" for code in codes] + ["samples", "amplitude_v"]
     for number, corner in enumerate(CORNERS):
         path = runs / "model" / corner / "record.log"
         print(f"plots: code density at {corner} from {path}")
-        record = figures(path, names)
-        counts = np.array([record[f"code{code}"] for code in codes])
-        if counts.sum() != record["samples"]:
-            raise PlotError(f"{path}: the codes add up to {counts.sum():.0f}, samples = {record['samples']:.0f}")
+        try:
+            counts, samples, amplitude = model.read_record(existing(path).read_text())
+        except ValueError as failure:
+            raise PlotError(f"{path}: {failure}") from None
 
         # expect the arcsine density of the same sine on the ideal thresholds
-        amplitude = record["amplitude_v"] * 1e3
+        amplitude *= 1e3
         if amplitude <= max(THRESHOLDS_MV):
-            raise PlotError(f"{path}: amplitude_v {record['amplitude_v']} does not reach every threshold")
+            raise PlotError(f"{path}: amplitude {amplitude:.0f} mV does not reach every threshold")
         bounds = np.concatenate(([-amplitude], THRESHOLDS_MV, [amplitude])) / amplitude
-        ideal = np.diff(np.arcsin(bounds)) / math.pi * record["samples"]
+        ideal = np.diff(np.arcsin(bounds)) / math.pi * samples
 
         place = codes + (number - 1) * width
-        axis.bar(place, counts, width, color=f"C{number}", label=f"{corner}, {record['samples']:,.0f} samples")
+        axis.bar(place, counts, width, color=f"C{number}", label=f"{corner}, {samples:,} samples")
         below.bar(place, 100 * (counts / ideal - 1), width, color=f"C{number}")
         if number == 0:
             axis.plot(codes, ideal, "_", color="black", markersize=30, markeredgewidth=1.5,

@@ -4,9 +4,10 @@ import numpy as np
 
 from meldflash.errors import DecisionError
 
-__all__ = ["DecisionError", "bits_at", "crossings", "following", "value_at"]
+__all__ = ["DecisionError", "UNDECIDED", "bits_at", "crossings", "following", "levels", "value_at"]
 
 DIRECTIONS = ("rising", "falling", "both")
+UNDECIDED = -1
 
 
 def _trace(time, trace):
@@ -77,6 +78,22 @@ def bits_at(time, trace, instants, vdd, margin=0.1):
                             f"{margin * vdd:.4g} V and "
                             f"{(1 - margin) * vdd:.4g} V")
     return high.astype(int)
+
+
+def levels(time, traces, instants, vdd, margin=0.1):
+    """Logic levels of several traces at the given instants, one row an instant and one
+    column a trace: 1, 0, or UNDECIDED for a level between the margins."""
+    if not 0 < margin < 0.5:
+        raise ValueError(f"margin must lie between 0 and 0.5, got {margin}")
+    if not vdd > 0:
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    traces = list(traces)
+    if not traces:
+        raise ValueError("no traces")
+    values = np.stack([np.atleast_1d(value_at(time, trace, instants)) for trace in traces], axis=1)
+    high = values > (1 - margin) * vdd
+    low = values < margin * vdd
+    return np.where(high | low, high.astype(int), UNDECIDED)
 
 
 def following(starts, candidates, window):

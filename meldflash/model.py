@@ -4,7 +4,8 @@ import re
 
 import numpy as np
 
-__all__ = ["code_density", "fit_decision", "read_parameters", "read_record", "worst_gap", "write_parameters"]
+__all__ = ["code_density", "fit_decision", "read_parameters", "read_record", "search_result", "worst_gap",
+           "write_parameters"]
 
 CODES = 7
 CHANNELS = 6
@@ -55,6 +56,19 @@ def fit_decision(overdrives, delays):
     if not tau > 0:
         raise ValueError(f"the decision time does not grow as the overdrive falls (tau = {tau:.4g})")
     return float(t0), float(tau)
+
+
+def search_result(middle, step, seen_low, seen_high, centre, window):
+    """Thresholds of binary searches, and whether each bracketed its own.
+
+    A search that never saw one of the two decisions reports one step beyond its window's
+    edge on the side it never reached, so the row that it serves fails.
+    """
+    middle, step, centre = (np.asarray(value, dtype=float) for value in (middle, step, centre))
+    seen_low, seen_high = np.asarray(seen_low) > 0, np.asarray(seen_high) > 0
+    found = np.where(seen_high, middle, centre + window + step)
+    found = np.where(seen_low, found, centre - window - step)
+    return found, seen_low & seen_high
 
 
 def worst_gap(found, reference):

@@ -1,10 +1,58 @@
 """Sine conversion checks"""
 
+from dataclasses import dataclass
+
 import numpy as np
 
-__all__ = ["THRESHOLDS", "charges", "ideal_code", "judge", "stage_code", "tone"]
+from meldflash import edges
+
+__all__ = ["Conversions", "THRESHOLDS", "charges", "conversions", "ideal_code", "judge", "stage_code", "tone"]
 
 THRESHOLDS = (-0.375, -0.225, -0.075, 0.075, 0.225, 0.375)
+DISCARDED = 2
+CONVERSIONS = 64
+VALID = 0.1
+SAMPLING_WINDOW = 2e-9
+CONVERSION_WINDOW = 60e-9
+INVALID = edges.UNDECIDED
+
+
+@dataclass
+class Conversions:
+    falling: np.ndarray
+    ends: np.ndarray
+    starts: np.ndarray
+    instants: np.ndarray
+    vin: np.ndarray
+    codes: np.ndarray
+
+
+def conversions(plot, vdd, discarded=DISCARDED, count=CONVERSIONS):
+    """The sine bench's judged conversions in a whole-circuit plot.
+
+    Each conversion's input is taken when p1e falls, where the top plates let go, and its
+    thermometer 1 ns before clk rises again; a d between the margins makes the code INVALID.
+    """
+    time = plot.time
+
+    # find the clock edges of the judged conversions
+    falling = edges.crossings(time, plot["clk"], vdd / 2, "falling")
+    rising = edges.crossings(time, plot["clk"], vdd / 2, "rising")
+    falling = falling[discarded:discarded + count]
+    if len(falling) != count:
+        raise ValueError(f"{len(falling)} sampling edges after the first {discarded}, not {count}")
+    ends = edges.following(falling, rising, CONVERSION_WINDOW)
+    starts = rising[rising < falling[0]]
+    if not len(starts):
+        raise ValueError("no sampling phase before the first judged conversion")
+
+    # sample the pins when p1e falls, and read d just before clk rises again
+    instants = edges.following(falling, edges.crossings(time, plot["xflash.p1e"], vdd / 2, "falling"),
+                               SAMPLING_WINDOW)
+    vin = edges.value_at(time, plot["vinp"] - plot["vinn"], instants)
+    found = edges.levels(time, [plot[f"d{k}"] for k in range(len(THRESHOLDS))], ends - 1e-9, vdd, VALID)
+    codes = np.where((found != edges.UNDECIDED).all(axis=1), found.sum(axis=1), INVALID)
+    return Conversions(falling, ends, starts, instants, vin, codes)
 
 
 def ideal_code(vin, thresholds=THRESHOLDS):

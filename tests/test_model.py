@@ -123,3 +123,18 @@ def test_parameters_refuse_a_short_file(tmp_path):
     path.write_text("0 0.001 4 0.25\n" * 5 + "0 0.001 four 0.25\n")
     with pytest.raises(ValueError):
         model.read_parameters(path)
+
+
+def test_search_result_keeps_a_bracketed_threshold():
+    found, crossed = model.search_result([0.101], [0.0003], [2], [3], [0.1], 0.006)
+    assert found[0] == pytest.approx(0.101)
+    assert crossed.tolist() == [True]
+
+
+def test_search_result_reports_beyond_either_edge():
+    # never a 1: above the window; never a 0: below it; in both orders
+    found, crossed = model.search_result([0.1058, 0.0942], [0.0004, 0.0004], [5, 0], [0, 5], [0.1, 0.1], 0.006)
+    assert found.tolist() == pytest.approx([0.1064, 0.0936])
+    assert crossed.tolist() == [False, False]
+    found, _ = model.search_result([0.0942, 0.1058], [0.0004, 0.0004], [0, 5], [5, 0], [0.1, 0.1], 0.006)
+    assert found.tolist() == pytest.approx([0.0936, 0.1064])

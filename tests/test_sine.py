@@ -87,3 +87,46 @@ def test_charges_rejects_bad_input():
         sine.charges(time, np.zeros(5), [0.0, 2e-9])
     with pytest.raises(ValueError):
         sine.charges(time, np.full(5, math.nan), [0.0, 1e-9])
+
+
+def sine_plot(vin_levels, discarded=2, undecided=None):
+    """A whole-circuit plot of conversions at the given inputs: clk falls at 200 ns and every
+    100 ns after, p1e 0.3 ns later, and d settles 8 ns after clk falls."""
+    from meldflash import raw
+
+    vdd = 1.8
+    count = len(vin_levels)
+    time = np.arange(0, 200e-9 + (count + 1) * 100e-9, 0.05e-9)
+    phase = (time - 200e-9) % 100e-9
+    clk = np.where((time < 200e-9) | (phase >= 50e-9), vdd, 0.0)
+    p1e = np.where((time < 200.3e-9) | (phase < 0.3e-9) | (phase >= 50e-9), vdd, 0.0)
+    vin = np.zeros_like(time)
+    bits = np.zeros((6, len(time)))
+    for index, level in enumerate(vin_levels):
+        start = 200e-9 + index * 100e-9
+        vin[time >= start - 45e-9] = level
+        for channel, threshold in enumerate(sine.THRESHOLDS):
+            bits[channel, time >= start + 8e-9] = vdd * (level > threshold)
+    if undecided is not None:
+        bits[0, time >= 200e-9 + undecided * 100e-9 + 8e-9] = vdd / 2
+    names = ["time", "v(clk)", "v(xflash.p1e)", "v(vinp)", "v(vinn)"] + [f"v(d{k})" for k in range(6)]
+    vectors = [time, clk, p1e, 0.9 + vin / 2, 0.9 - vin / 2, *bits]
+    return raw.Plot("test", "", "Transient Analysis", "real", names, ["s"] + ["V"] * 10, vectors)
+
+
+def test_conversions_read_input_and_code():
+    levels = [0.5, -0.5, 0.1, -0.3, 0.3, 0.0]
+    found = sine.conversions(sine_plot(levels), 1.8, discarded=2, count=4)
+    assert found.vin == pytest.approx(levels[2:])
+    assert found.codes.tolist() == sine.ideal_code(levels[2:]).tolist()
+    assert (found.instants - found.falling) == pytest.approx(0.3e-9, abs=0.05e-9)
+
+
+def test_conversions_mark_an_undecided_level():
+    found = sine.conversions(sine_plot([0.5, 0.5, 0.5, 0.5], undecided=3), 1.8, discarded=2, count=2)
+    assert found.codes.tolist() == [6, sine.INVALID]
+
+
+def test_conversions_refuse_a_short_record():
+    with pytest.raises(ValueError, match="sampling edges"):
+        sine.conversions(sine_plot([0.5, 0.5, 0.5]), 1.8, discarded=2, count=3)
