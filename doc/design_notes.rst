@@ -659,7 +659,10 @@ model run at tt (379 s) the longest of its three. At 224 CPU minutes the eight c
 cannot finish the spec check in under 28 minutes, so the aim of 30 minutes is missed
 with this set of benches. The run of 987d6d6, which added the datasheet and changed no
 bench, took 34.0 minutes and 216 CPU minutes, with a spec check of 27.1 minutes and a
-fault check of 6.5 minutes, and gave the same figures.
+fault check of 6.5 minutes, and gave the same figures. The run of ad20b80, which moved
+the sine's reading into the package, took 30.3 minutes and 191 CPU minutes (spec check
+24.3 minutes, fault check 5.6 minutes), again with the same figures. Why its CPU time
+was 25 minutes below the run before was not found.
 
 The block benches are short. At ss_hot one run takes about 2.5 s of ngspice CPU for
 the clock generator, 4.1 s for the array and 29 s for the settling bench. A comparator

@@ -199,7 +199,7 @@ The comparator (67.3 × 73.5 µm, the bounding box of `make layout`) has its 16 
 
 Missed stretch rows, printed by every run: noise_stretch (1.07 mV against 0.8 mV; about twice the preamp's integration capacitance would be needed) and power_stretch (148.8 µW against 75 µW; the clock generator and the gates and wires it drives take the larger part, see Supply power with the drawn comparator in `doc/design_notes.rst`). The power row itself has 1.2 µW of margin at tt.
 
-CI on a clean clone took 35.0 minutes and 224 CPU minutes on 0a70d5a, and 34.0 minutes and 216 CPU minutes on 987d6d6, so the project's aim of 30 minutes is missed; the hard limit is 120. In the run of 987d6d6 the flash configuration's spec check took 27.1 minutes, with the model bench, which signoff starts after the sigma samples because its row stands late in the specification, ending last, and its fault check then took 6.5 minutes, the d2 fault's model run at tt and the d4 fault's sine at tt being the longest. At over 210 CPU minutes the eight cores cannot finish the spec check in much under 27 minutes, and the fault check runs after it. `doc/design_notes.rst` (CPU time) has what was cut and what each bench costs.
+CI on a clean clone took 35.0 minutes and 224 CPU minutes on 0a70d5a, 34.0 minutes and 216 CPU minutes on 987d6d6, and 30.3 minutes and 191 CPU minutes on ad20b80, which only moved the sine's reading into the package and gave the same figures. The project's aim of 30 minutes is therefore missed, by 15 s in the best run; the hard limit is 120. In the run of ad20b80 the flash configuration's spec check took 24.3 minutes, with the model bench, which signoff starts after the sigma samples because its row stands late in the specification, ending last, and its fault check then took 5.6 minutes, the d2 fault's model run at tt and the d4 fault's sine at tt being the longest. `doc/design_notes.rst` (CPU time) has what was cut and what each bench costs.
 
 ## Documents
 
