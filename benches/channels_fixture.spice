@@ -16,12 +16,18 @@ Rcm vcm_source vcm 50
 .param clock_cycles=100000
 Vclk clk_source 0 pulse({vdd} 0 200n 100p 100p 49.9n 100n {clock_cycles})
 Rclk clk_source clk 50
-Xclockgen clk p1 p1b p1e p1eb p2 p2b strobe vdd 0 flash_clockgen
+Xclockgen clk p1 p1e p2 p2b strobe vdd 0 flash_clockgen
+
+* the shared top-plate line, loaded by the six channels as in the whole circuit
+Xboot_t p1e vcm gt vdd 0 flash_bootstrap
+Cw_gt gt 0 30f
 
 * one differential input for each channel, 200 ohm and 1 pF at each pin, with a meter
 * between the pin and the channel. The level sources ramp with the supply to the level
 * that a bench sets by alter, and the step sources add a waveform where a bench needs one.
-.subckt flash_bench_input vinp vinn
+* Each input has its own gp and gn bootstraps, loaded as the shared lines of the whole
+* circuit are, with the other five channels' input switches and the lines' wire.
+.subckt flash_bench_input vinp vinn gp gn p1 vdd
 Vp level_p 0 pwl(0 0 100n 0.9)
 Vn level_n 0 pwl(0 0 100n 0.9)
 Vstepp source_p level_p pwl(0 0 1 0)
@@ -32,21 +38,27 @@ Cp pin_p 0 1p
 Cn pin_n 0 1p
 Vmeterp pin_p vinp 0
 Vmetern pin_n vinn 0
+Xboot_p p1 vinp gp vdd 0 flash_bootstrap
+Xboot_n p1 vinn gn vdd 0 flash_bootstrap
+XLgp vinp gp vinp 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=0 ps=0
+XLgn vinn gn vinn 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=0 ps=0
+Cw_gp gp 0 30f
+Cw_gn gn 0 30f
 .ends flash_bench_input
-Xin0 vinp0 vinn0 flash_bench_input
-Xin1 vinp1 vinn1 flash_bench_input
-Xin2 vinp2 vinn2 flash_bench_input
-Xin3 vinp3 vinn3 flash_bench_input
-Xin4 vinp4 vinn4 flash_bench_input
-Xin5 vinp5 vinn5 flash_bench_input
+Xin0 vinp0 vinn0 gp0 gn0 p1 vdd flash_bench_input
+Xin1 vinp1 vinn1 gp1 gn1 p1 vdd flash_bench_input
+Xin2 vinp2 vinn2 gp2 gn2 p1 vdd flash_bench_input
+Xin3 vinp3 vinn3 gp3 gn3 p1 vdd flash_bench_input
+Xin4 vinp4 vinn4 gp4 gn4 p1 vdd flash_bench_input
+Xin5 vinp5 vinn5 gp5 gn5 p1 vdd flash_bench_input
 
 * channels and the switch drivers of the next stage
-Xm375 vinp0 vinn0 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d0 vdd 0 flash_channel_m375
-Xm225 vinp1 vinn1 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d1 vdd 0 flash_channel_m225
-Xm75 vinp2 vinn2 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d2 vdd 0 flash_channel_m75
-Xp75 vinp3 vinn3 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d3 vdd 0 flash_channel_p75
-Xp225 vinp4 vinn4 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d4 vdd 0 flash_channel_p225
-Xp375 vinp5 vinn5 vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d5 vdd 0 flash_channel_p375
+Xm375 vinp0 vinn0 vrefp vrefn vcm gp0 gn0 gt p2 p2b strobe d0 vdd 0 flash_channel_m375
+Xm225 vinp1 vinn1 vrefp vrefn vcm gp1 gn1 gt p2 p2b strobe d1 vdd 0 flash_channel_m225
+Xm75 vinp2 vinn2 vrefp vrefn vcm gp2 gn2 gt p2 p2b strobe d2 vdd 0 flash_channel_m75
+Xp75 vinp3 vinn3 vrefp vrefn vcm gp3 gn3 gt p2 p2b strobe d3 vdd 0 flash_channel_p75
+Xp225 vinp4 vinn4 vrefp vrefn vcm gp4 gn4 gt p2 p2b strobe d4 vdd 0 flash_channel_p225
+Xp375 vinp5 vinn5 vrefp vrefn vcm gp5 gn5 gt p2 p2b strobe d5 vdd 0 flash_channel_p375
 Cd0 d0 0 50f
 Cd1 d1 0 50f
 Cd2 d2 0 50f

@@ -1,5 +1,6 @@
 * meldflash drawn +375 mV comparator, threshold search
 .include ../circuits/flash_clockgen.spice
+.include ../circuits/flash_bootstrap.spice
 .include ../circuits/flash_channels.spice
 .include guard.spice
 
@@ -17,7 +18,18 @@ Rcm vcm_source vcm 50
 * master clock through 50 ohm, high while sampling, sampling ends at 200 ns
 Vclk clk_source 0 pulse({vdd} 0 200n 100p 100p 49.9n 100n)
 Rclk clk_source clk 50
-Xclockgen clk p1 p1b p1e p1eb p2 p2b strobe vdd 0 flash_clockgen
+Xclockgen clk p1 p1e p2 p2b strobe vdd 0 flash_clockgen
+
+* boosted lines, each loaded with the switches of the other five channels and its wire
+Xboot_p p1 vinp gp vdd 0 flash_bootstrap
+Xboot_n p1 vinn gn vdd 0 flash_bootstrap
+Xboot_t p1e vcm gt vdd 0 flash_bootstrap
+XLgp vinp gp vinp 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=0 ps=0
+XLgn vinn gn vinn 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=0 ps=0
+XLgt vcm gt vcm 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=0 ps=0
+Cw_gp gp 0 30f
+Cw_gn gn 0 30f
+Cw_gt gt 0 30f
 
 * input pins from 200 ohm with 1 pF each; the sources ramp with the supply to the
 * level that the search sets by alter
@@ -29,7 +41,7 @@ Cp vinp 0 1p
 Cn vinn 0 1p
 
 * the +375 mV channel and the switch drivers of the next stage
-Xp375 vinp vinn vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d vdd 0 flash_channel_p375
+Xp375 vinp vinn vrefp vrefn vcm gp gn gt p2 p2b strobe d vdd 0 flash_channel_p375
 Cd d 0 50f
 
 * Eight halvings of the 80 mV window around +375 mV, each pass from a supply ramp,

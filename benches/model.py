@@ -113,7 +113,7 @@ def noise_deck():
     """The noise bench's method for every channel: kT/C of the six channels in track on a
     shared input, and the preamp alone at the strobe level that holds its outputs mid-supply."""
     _, netlist, header, _ = spice.corner()
-    channels = "".join(f"X{name} vinp vinn vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe d{k} vdd 0 flash_channel_{name}\n"
+    channels = "".join(f"X{name} vinp vinn vrefp vrefn vcm gp gn gt p2 p2b strobe d{k} vdd 0 flash_channel_{name}\n"
                        f"Cd{k} d{k} 0 50f\n" for k, name in enumerate(spice.THRESHOLD_NAMES))
     control = "".join(f"noise v(x{name}.xcomparator.top_n, x{name}.xcomparator.top_p) vsp dec 20 1k 100g\n"
                       f"setplot noise{2 * k + 2}\nlet const.ktc{k} = onoise_total\n"
@@ -138,10 +138,10 @@ Rrefn vrefn_source vrefn 50
 Vcm vcm_source 0 0.9
 Rcm vcm_source vcm 50
 Vdd vdd 0 {{vdd}}
-Vp1 p1 0 {{vdd}}
-Vp1b p1b 0 0
-Vp1e p1e 0 {{vdd}}
-Vp1eb p1eb 0 0
+* boosted lines in track, at their sources plus 0.85 vdd
+Egp gp 0 vol='v(vinp) + 0.85 * vdd'
+Egn gn 0 vol='v(vinn) + 0.85 * vdd'
+Egt gt 0 vol='v(vcm) + 0.85 * vdd'
 Vp2 p2 0 0
 Vp2b p2b 0 {{vdd}}
 Vstrobe strobe 0 0

@@ -1,5 +1,6 @@
 * meldflash input-referred noise estimate from .noise
 .include ../circuits/flash_clockgen.spice
+.include ../circuits/flash_bootstrap.spice
 .include ../circuits/flash_channels.spice
 .include ../circuits/flash_preamp.spice
 
@@ -23,14 +24,14 @@ Rrefn vrefn_source vrefn 50
 Vcm vcm_source 0 0.9
 Rcm vcm_source vcm 50
 Vdd vdd 0 {vdd}
-Vp1 p1 0 {vdd}
-Vp1b p1b 0 0
-Vp1e p1e 0 {vdd}
-Vp1eb p1eb 0 0
+* boosted lines in track, at their sources plus 0.85 vdd
+Egp gp 0 vol='v(vinp) + 0.85 * vdd'
+Egn gn 0 vol='v(vinn) + 0.85 * vdd'
+Egt gt 0 vol='v(vcm) + 0.85 * vdd'
 Vp2 p2 0 0
 Vp2b p2b 0 {vdd}
 Vstrobe strobe 0 0
-Xtrack vinp vinn vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b strobe dtrack vdd 0 flash_channel_p75
+Xtrack vinp vinn vrefp vrefn vcm gp gn gt p2 p2b strobe dtrack vdd 0 flash_channel_p75
 Cdtrack dtrack 0 50f
 
 * the same channel converting 15 mV above its threshold, for the attenuation and T_int
@@ -42,8 +43,14 @@ Ccp cvinp 0 1p
 Ccn cvinn 0 1p
 Vclk clk_source 0 pulse({vdd} 0 200n 100p 100p 49.9n 100n 2)
 Rclk clk_source clk 50
-Xclockgen clk cp1 cp1b cp1e cp1eb cp2 cp2b cstrobe vdd 0 flash_clockgen
-Xconvert cvinp cvinn vrefp vrefn vcm cp1 cp1b cp1e cp1eb cp2 cp2b cstrobe dconvert vdd 0 flash_channel_p75
+Xclockgen clk cp1 cp1e cp2 cp2b cstrobe vdd 0 flash_clockgen
+Xcboot_p cp1 cvinp cgp vdd 0 flash_bootstrap
+Xcboot_n cp1 cvinn cgn vdd 0 flash_bootstrap
+Xcboot_t cp1e vcm cgt vdd 0 flash_bootstrap
+XLcgp cvinp cgp cvinp 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=0 ps=0
+XLcgn cvinn cgn cvinn 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=0 ps=0
+XLcgt vcm cgt vcm 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=0 ps=0
+Xconvert cvinp cvinn vrefp vrefn vcm cgp cgn cgt cp2 cp2b cstrobe dconvert vdd 0 flash_channel_p75
 Cdconvert dconvert 0 50f
 
 * preamp alone, strobe at a level that holds fp and fn near mid-supply, with the

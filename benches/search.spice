@@ -16,30 +16,12 @@ while pass < 8
   let const.mid = (const.lo + const.hi) / 2
 
   * set each channel's input to the middle of its bracket
-  let const.x = 0.9 + const.mid[0] / 2
-  alter @v.xin0.vp[pwl] = [ 0 0 100n $&const.x ]
-  let const.x = 0.9 - const.mid[0] / 2
-  alter @v.xin0.vn[pwl] = [ 0 0 100n $&const.x ]
-  let const.x = 0.9 + const.mid[1] / 2
-  alter @v.xin1.vp[pwl] = [ 0 0 100n $&const.x ]
-  let const.x = 0.9 - const.mid[1] / 2
-  alter @v.xin1.vn[pwl] = [ 0 0 100n $&const.x ]
-  let const.x = 0.9 + const.mid[2] / 2
-  alter @v.xin2.vp[pwl] = [ 0 0 100n $&const.x ]
-  let const.x = 0.9 - const.mid[2] / 2
-  alter @v.xin2.vn[pwl] = [ 0 0 100n $&const.x ]
-  let const.x = 0.9 + const.mid[3] / 2
-  alter @v.xin3.vp[pwl] = [ 0 0 100n $&const.x ]
-  let const.x = 0.9 - const.mid[3] / 2
-  alter @v.xin3.vn[pwl] = [ 0 0 100n $&const.x ]
-  let const.x = 0.9 + const.mid[4] / 2
-  alter @v.xin4.vp[pwl] = [ 0 0 100n $&const.x ]
-  let const.x = 0.9 - const.mid[4] / 2
-  alter @v.xin4.vn[pwl] = [ 0 0 100n $&const.x ]
-  let const.x = 0.9 + const.mid[5] / 2
-  alter @v.xin5.vp[pwl] = [ 0 0 100n $&const.x ]
-  let const.x = 0.9 - const.mid[5] / 2
-  alter @v.xin5.vn[pwl] = [ 0 0 100n $&const.x ]
+  foreach channel 0 1 2 3 4 5
+    let const.x = 0.9 + const.mid[$channel] / 2
+    alter @v.xin{$channel}.vp[pwl] = [ 0 0 100n $&const.x ]
+    let const.x = 0.9 - const.mid[$channel] / 2
+    alter @v.xin{$channel}.vn[pwl] = [ 0 0 100n $&const.x ]
+  end
 
   * convert and read every d before clk rises again
   tran 10n 252n

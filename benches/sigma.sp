@@ -1,5 +1,6 @@
 * meldflash threshold offsets, one mismatch sample
 .include ../circuits/flash_clockgen.spice
+.include ../circuits/flash_bootstrap.spice
 .include ../circuits/flash_channels.spice
 .include channels_fixture.spice
 .include guard.spice

@@ -34,7 +34,7 @@ Aencoder [rst_n_logic clk_logic therm5 therm4 therm3 therm2 therm1 therm0] [code
 Acode [code_logic2 code_logic1 code_logic0] [code2 code1 code0] code_bridge
 .model code_bridge dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 
-.save v(clk) v(vdd) v(vinp) v(vinn) v(xflash.p1e) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+.save v(clk) v(vdd) v(vinp) v(vinn) v(xflash.gt) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .save v(rst_n) v(code0) v(code1) v(code2)
 .save i(vdd) i(vrefp) i(vrefn) i(vinp_meter) i(vinn_meter)
 .tran 10n 6.8u

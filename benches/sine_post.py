@@ -19,14 +19,14 @@ def main():
     plot = raw.read(folder / "sine.raw")
     time = plot.time
 
-    # judged conversions: input when p1e falls, thermometer before clk rises
+    # judged conversions: input when gt falls, thermometer before clk rises
     try:
         found = sine.conversions(plot, vdd)
     except ValueError as failure:
         sys.exit(f"sine: {failure}")
     falling, ends, vin, codes = found.falling, found.ends, found.vin, found.codes
     lag = (found.instants - falling) * 1e9
-    print(f"sine: p1e falls {lag.min():.3f} to {lag.max():.3f} ns after clk", file=sys.stderr)
+    print(f"sine: gt falls {lag.min():.3f} to {lag.max():.3f} ns after clk", file=sys.stderr)
 
     # read the code that the encoder registered on the clk rise ending each conversion,
     # 10 ns before the next sampling edge

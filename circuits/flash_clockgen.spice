@@ -23,44 +23,41 @@ XMPA mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 nf=1 ad={0.29*wp} as={0.
 XMPB y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends flash_clockgen_nor
 
-.subckt flash_clockgen clk p1 p1b p1e p1eb p2 p2b strobe vdd vss
+.subckt flash_clockgen clk p1 p1e p2 p2b strobe vdd vss
 
-* p1e: two stages from the pad, so the top plates float 0.3 ns after clk falls
-Xnand1e clk p2gone p1e_intb vdd vss flash_clockgen_nand wn=2 wp=4
-Xdrv1e p1e_intb p1e vdd vss flash_clockgen_inv wn=4 wp=8           $ top-switch and well-switch gates and wire, 310 fF
-Xdrv1eb_a p1e_intb p1eb_x vdd vss flash_clockgen_inv wn=1.5 wp=3
-Xdrv1eb_b p1eb_x p1eb vdd vss flash_clockgen_inv wn=6 wp=12        $ top-switch and well-switch gates and wire, 720 fF
+* p1e: two stages from the pad, so the gt bootstrap lets the top plates float first
+Xnand1e clk p2gone p1e_b vdd vss flash_clockgen_nand wn=1 wp=1
+Xdrv1e p1e_b p1e vdd vss flash_clockgen_inv wn=1 wp=2              $ one bootstrap input and wire, 35 fF
 
 * p1: a delayed copy of p1e, so the bottom plates let go after the top plates float
-Xdly1_a clk clk_d1 vdd vss flash_clockgen_inv lengthn=0.7 lengthp=0.7   $ long l sets the p1e to p1 gap
-Xdly1_b clk_d1 clk_d vdd vss flash_clockgen_inv lengthn=0.7 lengthp=0.7
-Xnand1 clk_d p2gone p1_intb vdd vss flash_clockgen_nand wn=1.5 wp=3
-Xdrv1 p1_intb p1 vdd vss flash_clockgen_inv wn=4.5 wp=9            $ input-switch and well-switch gates and wire, 440 fF
-Xdrv1b_a p1_intb p1b_x vdd vss flash_clockgen_inv wn=1.5 wp=3
-Xdrv1b_b p1b_x p1b vdd vss flash_clockgen_inv wn=7.5 wp=15         $ input-switch and well-switch gates and wire, 980 fF
+Xdly1_a clk clk_d1 vdd vss flash_clockgen_inv lengthn=0.35 lengthp=0.35
+Xdly1_b clk_d1 clk_d vdd vss flash_clockgen_inv lengthn=0.35 lengthp=0.35
+Xnand1 clk_d p2gone p1_b vdd vss flash_clockgen_nand wn=1 wp=1
+Xdrv1 p1_b p1 vdd vss flash_clockgen_inv wn=1.5 wp=3               $ two bootstrap inputs and wire, 45 fF
 
-* non-overlap feedback from the later line of each pair
-Xfb1 p1b p1fb vdd vss flash_clockgen_inv
+* non-overlap feedback on the logic phases
+* p1 is followed through two stages, about the bootstraps' own turn-off, so p2 rises only
+* once gp and gn are low. The boosted lines themselves never drive a gate.
+Xfb1_a p1 p1fb_x vdd vss flash_clockgen_inv
+Xfb1_b p1fb_x p1fb vdd vss flash_clockgen_inv
 Xfb2_a p2 p2fb_x vdd vss flash_clockgen_inv
 Xfb2_b p2fb_x p2fb_y vdd vss flash_clockgen_inv
 Xfb2_c p2fb_y p2gone vdd vss flash_clockgen_inv
 
-* p2: rises after p1b is seen high, falls after strobe on the rising clk
+* p2: rises after p1 is seen low, falls after strobe on the rising clk
 Xinclk clk clkb vdd vss flash_clockgen_inv wn=0.84 wp=1.68
 Xbufclk clkb clkt vdd vss flash_clockgen_inv wn=0.84 wp=1.68
 Xdly2_a clkt clkt_d1 vdd vss flash_clockgen_inv
 Xdly2_b clkt_d1 clkt_d vdd vss flash_clockgen_inv
-Xnor2 clkt_d p1fb p2_int vdd vss flash_clockgen_nor wn=1.5 wp=6
-Xdrv2_a p2_int p2_x vdd vss flash_clockgen_inv wn=2 wp=4
+Xnor2 clkt_d p1fb p2_int vdd vss flash_clockgen_nor wn=1 wp=4
+Xdrv2_a p2_int p2_x vdd vss flash_clockgen_inv wn=1.5 wp=3
 Xdrv2_b p2_x p2 vdd vss flash_clockgen_inv wn=5 wp=10              $ 96 reference-switch NMOS gates and wire, 200 fF
-Xdrv2b p2_int p2b vdd vss flash_clockgen_inv wn=8 wp=16           $ 96 reference-switch PMOS gates and wire, 1.1 pF
+Xdrv2b p2_int p2b vdd vss flash_clockgen_inv wn=4 wp=8             $ 96 reference-switch PMOS gates and wire, 450 fF
 
-* strobe delay, about 1.8 ns after p2 for the references and top plates to settle
+* strobe delay, for the references and top plates to settle
 Xdlys_a p2 ds1 vdd vss flash_clockgen_inv lengthn=0.9 lengthp=0.9   $ l=0.9: strobe follows the top plates settling to 0.5 mV with fast transistors and slow capacitors
 Xdlys_b ds1 ds2 vdd vss flash_clockgen_inv lengthn=0.9 lengthp=0.9
-Xdlys_c ds2 ds3 vdd vss flash_clockgen_inv lengthn=0.9 lengthp=0.9
-Xdlys_d ds3 ds4 vdd vss flash_clockgen_inv lengthn=0.9 lengthp=0.9
-Xdlys_e ds4 p2late_b vdd vss flash_clockgen_inv lengthn=0.9 lengthp=0.9
+Xdlys_c ds2 p2late_b vdd vss flash_clockgen_inv lengthn=0.9 lengthp=0.9
 
 * strobe: falls three stages after clkt rises
 Xnors clkt p2late_b strobe_int vdd vss flash_clockgen_nor wn=0.42 wp=1.68
@@ -69,9 +66,7 @@ Xdrvs_b strobe_x strobe vdd vss flash_clockgen_inv wn=2 wp=4      $ six preamp t
 
 * estimated wire of each line across six channels
 Cw_p1 p1 vss 25f
-Cw_p1b p1b vss 25f
 Cw_p1e p1e vss 25f
-Cw_p1eb p1eb vss 25f
 Cw_p2 p2 vss 25f
 Cw_p2b p2b vss 25f
 Cw_strobe strobe vss 25f

@@ -4,10 +4,10 @@
 .include flash_latch.spice
 .include flash_srlatch.spice
 
-.subckt flash_comparator vinp vinn vcm ref_p0 ref_p1 ref_p2 ref_p3 ref_p4 ref_p5 ref_p6 ref_p7 ref_n0 ref_n1 ref_n2 ref_n3 ref_n4 ref_n5 ref_n6 ref_n7 p1 p1b p1e p1eb p2 p2b strobe d vdd vss
+.subckt flash_comparator vinp vinn vcm ref_p0 ref_p1 ref_p2 ref_p3 ref_p4 ref_p5 ref_p6 ref_p7 ref_n0 ref_n1 ref_n2 ref_n3 ref_n4 ref_n5 ref_n6 ref_n7 gp gn gt p2 p2b strobe d vdd vss
 
 * threshold sampling
-Xarray vinp vinn vcm ref_p0 ref_p1 ref_p2 ref_p3 ref_p4 ref_p5 ref_p6 ref_p7 ref_n0 ref_n1 ref_n2 ref_n3 ref_n4 ref_n5 ref_n6 ref_n7 p1 p1b p1e p1eb p2 p2b top_p top_n vdd vss flash_array
+Xarray vinp vinn vcm ref_p0 ref_p1 ref_p2 ref_p3 ref_p4 ref_p5 ref_p6 ref_p7 ref_n0 ref_n1 ref_n2 ref_n3 ref_n4 ref_n5 ref_n6 ref_n7 gp gn gt p2 p2b top_p top_n vdd vss flash_array
 
 * top_n is above top_p exactly when vinp - vinn is above the threshold, so it drives inp
 Xpreamp top_n top_p strobe fp fn vdd vss flash_preamp

@@ -30,8 +30,9 @@ class Conversions:
 def conversions(plot, vdd, discarded=DISCARDED, count=CONVERSIONS):
     """The sine bench's judged conversions in a whole-circuit plot.
 
-    Each conversion's input is taken when p1e falls, where the top plates let go, and its
-    thermometer 1 ns before clk rises again; a d between the margins makes the code INVALID.
+    Each conversion's input is taken when the boosted top-plate line gt falls through vdd,
+    about where the top-plate switches let go (vcm plus their threshold), and its thermometer
+    1 ns before clk rises again; a d between the margins makes the code INVALID.
     """
     time = plot.time
 
@@ -46,8 +47,8 @@ def conversions(plot, vdd, discarded=DISCARDED, count=CONVERSIONS):
     if not len(starts):
         raise ValueError("no sampling phase before the first judged conversion")
 
-    # sample the pins when p1e falls, and read d just before clk rises again
-    instants = edges.following(falling, edges.crossings(time, plot["xflash.p1e"], vdd / 2, "falling"),
+    # sample the pins when gt falls, and read d just before clk rises again
+    instants = edges.following(falling, edges.crossings(time, plot["xflash.gt"], vdd, "falling"),
                                SAMPLING_WINDOW)
     vin = edges.value_at(time, plot["vinp"] - plot["vinn"], instants)
     found = edges.levels(time, [plot[f"d{k}"] for k in range(len(THRESHOLDS))], ends - 1e-9, vdd, VALID)

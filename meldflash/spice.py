@@ -47,7 +47,7 @@ def corner():
 
 
 WHOLE = (("flash.spice",), "fixture.spice")
-CHANNELS = (("flash_clockgen.spice", "flash_channels.spice"), "channels_fixture.spice")
+CHANNELS = (("flash_clockgen.spice", "flash_bootstrap.spice", "flash_channels.spice"), "channels_fixture.spice")
 
 
 def head(title, fixture=WHOLE):

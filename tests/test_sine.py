@@ -91,7 +91,8 @@ def test_charges_rejects_bad_input():
 
 def sine_plot(vin_levels, discarded=2, undecided=None):
     """A whole-circuit plot of conversions at the given inputs: clk falls at 200 ns and every
-    100 ns after, p1e 0.3 ns later, and d settles 8 ns after clk falls."""
+    100 ns after, the boosted line gt (vcm plus 0.8 vdd while on) 0.3 ns later, and d settles
+    8 ns after clk falls."""
     from meldflash import raw
 
     vdd = 1.8
@@ -99,7 +100,7 @@ def sine_plot(vin_levels, discarded=2, undecided=None):
     time = np.arange(0, 200e-9 + (count + 1) * 100e-9, 0.05e-9)
     phase = (time - 200e-9) % 100e-9
     clk = np.where((time < 200e-9) | (phase >= 50e-9), vdd, 0.0)
-    p1e = np.where((time < 200.3e-9) | (phase < 0.3e-9) | (phase >= 50e-9), vdd, 0.0)
+    gt = np.where((time < 200.3e-9) | (phase < 0.3e-9) | (phase >= 50e-9), 0.9 + 0.8 * vdd, 0.0)
     vin = np.zeros_like(time)
     bits = np.zeros((6, len(time)))
     for index, level in enumerate(vin_levels):
@@ -109,8 +110,8 @@ def sine_plot(vin_levels, discarded=2, undecided=None):
             bits[channel, time >= start + 8e-9] = vdd * (level > threshold)
     if undecided is not None:
         bits[0, time >= 200e-9 + undecided * 100e-9 + 8e-9] = vdd / 2
-    names = ["time", "v(clk)", "v(xflash.p1e)", "v(vinp)", "v(vinn)"] + [f"v(d{k})" for k in range(6)]
-    vectors = [time, clk, p1e, 0.9 + vin / 2, 0.9 - vin / 2, *bits]
+    names = ["time", "v(clk)", "v(xflash.gt)", "v(vinp)", "v(vinn)"] + [f"v(d{k})" for k in range(6)]
+    vectors = [time, clk, gt, 0.9 + vin / 2, 0.9 - vin / 2, *bits]
     return raw.Plot("test", "", "Transient Analysis", "real", names, ["s"] + ["V"] * 10, vectors)
 
 
