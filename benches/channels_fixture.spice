@@ -12,9 +12,10 @@ Vcm vcm_source 0 pwl(0 0 100n 0.9)
 Rcm vcm_source vcm 50
 
 * master clock through 50 ohm, high while sampling: sampling ends at 200 ns and every
-* 100 ns after, for clock_cycles conversions, and clk then stays high (idle)
-.param clock_cycles=100000
-Vclk clk_source 0 pulse({vdd} 0 200n 100p 100p 49.9n 100n {clock_cycles})
+* 100 ns after. The clock runs through the supply ramp, low until 150 ns, so the boost
+* capacitors charge before the first sampling phase and a search can read the first
+* conversion.
+Vclk clk_source 0 pulse(0 {vdd} 150n 100p 100p 49.9n 100n)
 Rclk clk_source clk 50
 Xclockgen clk p1 p1e p2 p2b strobe vdd 0 flash_clockgen
 

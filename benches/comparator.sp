@@ -16,7 +16,9 @@ Vcm vcm_source 0 pwl(0 0 100n 0.9)
 Rcm vcm_source vcm 50
 
 * master clock through 50 ohm, high while sampling, sampling ends at 200 ns
-Vclk clk_source 0 pulse({vdd} 0 200n 100p 100p 49.9n 100n)
+* The clock runs through the supply ramp, low until 150 ns, so the boost capacitors
+* charge before the first sampling phase, whose conversion the search reads.
+Vclk clk_source 0 pulse(0 {vdd} 150n 100p 100p 49.9n 100n)
 Rclk clk_source clk 50
 Xclockgen clk p1 p1e p2 p2b strobe vdd 0 flash_clockgen
 

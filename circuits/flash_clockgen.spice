@@ -26,20 +26,20 @@ XMPB y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 nf=1 ad={0.29*wp} as={0.29
 .subckt flash_clockgen clk p1 p1e p2 p2b strobe vdd vss
 
 * p1e: two stages from the pad, so the gt bootstrap lets the top plates float first
-Xnand1e clk p2gone p1e_b vdd vss flash_clockgen_nand wn=1 wp=1
-Xdrv1e p1e_b p1e vdd vss flash_clockgen_inv wn=1 wp=2              $ one bootstrap input and wire, 35 fF
+Xnand1e clk p2gone p1e_b vdd vss flash_clockgen_nand wn=2 wp=1.5
+Xdrv1e p1e_b p1e vdd vss flash_clockgen_inv wn=2 wp=4              $ one bootstrap input and wire, 35 fF, in under 0.15 ns
 
 * p1: a delayed copy of p1e, so the bottom plates let go after the top plates float
-Xdly1_a clk clk_d1 vdd vss flash_clockgen_inv lengthn=0.35 lengthp=0.35
-Xdly1_b clk_d1 clk_d vdd vss flash_clockgen_inv lengthn=0.35 lengthp=0.35
+Xdly1_a clk clk_d1 vdd vss flash_clockgen_inv lengthn=0.5 lengthp=0.5     $ long l sets the gt to gp gap
+Xdly1_b clk_d1 clk_d vdd vss flash_clockgen_inv lengthn=0.5 lengthp=0.5
 Xnand1 clk_d p2gone p1_b vdd vss flash_clockgen_nand wn=1 wp=1
 Xdrv1 p1_b p1 vdd vss flash_clockgen_inv wn=1.5 wp=3               $ two bootstrap inputs and wire, 45 fF
 
 * non-overlap feedback on the logic phases
 * p1 is followed through two stages, about the bootstraps' own turn-off, so p2 rises only
 * once gp and gn are low. The boosted lines themselves never drive a gate.
-Xfb1_a p1 p1fb_x vdd vss flash_clockgen_inv
-Xfb1_b p1fb_x p1fb vdd vss flash_clockgen_inv
+Xfb1_a p1 p1fb_x vdd vss flash_clockgen_inv lengthn=0.35 lengthp=0.35
+Xfb1_b p1fb_x p1fb vdd vss flash_clockgen_inv lengthn=0.35 lengthp=0.35
 Xfb2_a p2 p2fb_x vdd vss flash_clockgen_inv
 Xfb2_b p2fb_x p2fb_y vdd vss flash_clockgen_inv
 Xfb2_c p2fb_y p2gone vdd vss flash_clockgen_inv
@@ -55,9 +55,9 @@ Xdrv2_b p2_x p2 vdd vss flash_clockgen_inv wn=5 wp=10              $ 96 referenc
 Xdrv2b p2_int p2b vdd vss flash_clockgen_inv wn=4 wp=8             $ 96 reference-switch PMOS gates and wire, 450 fF
 
 * strobe delay, for the references and top plates to settle
-Xdlys_a p2 ds1 vdd vss flash_clockgen_inv lengthn=0.9 lengthp=0.9   $ l=0.9: strobe follows the top plates settling to 0.5 mV with fast transistors and slow capacitors
-Xdlys_b ds1 ds2 vdd vss flash_clockgen_inv lengthn=0.9 lengthp=0.9
-Xdlys_c ds2 p2late_b vdd vss flash_clockgen_inv lengthn=0.9 lengthp=0.9
+Xdlys_a p2 ds1 vdd vss flash_clockgen_inv lengthn=1.15 lengthp=1.15   $ l=1.15: strobe follows the top plates settling to 0.5 mV with fast transistors and slow capacitors
+Xdlys_b ds1 ds2 vdd vss flash_clockgen_inv lengthn=1.15 lengthp=1.15
+Xdlys_c ds2 p2late_b vdd vss flash_clockgen_inv lengthn=1.15 lengthp=1.15
 
 * strobe: falls three stages after clkt rises
 Xnors clkt p2late_b strobe_int vdd vss flash_clockgen_nor wn=0.42 wp=1.68

@@ -1,4 +1,4 @@
-* meldflash comparator wire and well loads
+* meldflash comparator wire loads
 
 * load the wires of the array and the preamp, which the schematics leave out, with the
 * extracted capacitance of the drawn comparator less each unit's own plate-to-plate fringe
@@ -31,18 +31,3 @@ Ctop_n top_n vss 36f
 Cfp fp vss 11f
 Cfn fn vss 11f
 .ends flash_comparator_wires
-
-* load the array's switched wells at the kit's junction figures
-* Magic extracts the p-well to deep n-well junction as a linear capacitor about three
-* times lighter than the kit's 0.39 fF/um^2 and 0.37 fF/um, so these stay in every
-* bench of the array after the layout exists. The drawn pwell_p and pwell_n are each
-* 91 um^2 with 60 um of edge, and pwell_top 31 um^2 with 25 um. The n-wells take the
-* extracted figures of the drawing.
-.subckt flash_array_wells pwell_p nwell_p pwell_n nwell_n pwell_top nwell_top vdd vss
-Cpwell_p pwell_p vdd 58f
-Cpwell_n pwell_n vdd 58f
-Cpwell_top pwell_top vdd 21f
-Cnwell_p nwell_p vss 23f
-Cnwell_n nwell_n vss 23f
-Cnwell_top nwell_top vss 8f
-.ends flash_array_wells
