@@ -36,9 +36,9 @@ Xboot_n p1 vinn_array gn vdd 0 flash_bootstrap
 Xboot_t p1e vcm gtop vdd 0 flash_bootstrap
 
 * load the lines with the gates of the other five channels and their wire
-XLgp vinp_array gp vinp_array 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=0 ps=0
-XLgn vinn_array gn vinn_array 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=0 ps=0
-XLgt vcm gtop vcm 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=0 ps=0
+XLgp vinp_array gp vinp_array 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
+XLgn vinn_array gn vinn_array 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
+XLgt vcm gtop vcm 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=0 ps=0
 Cw_gp gp 0 30f
 Cw_gn gn 0 30f
 Cw_gt gtop 0 30f

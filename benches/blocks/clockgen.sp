@@ -21,8 +21,8 @@ Rcm vcm_source vcm 50
 Xboot_p p1 vinp gp vdd 0 flash_bootstrap
 Xboot_n p1 vinn gn vdd 0 flash_bootstrap
 Xboot_t p1e vcm gtop vdd 0 flash_bootstrap
-XLgp vinp gp vinp 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=1 ad=13.9 as=13.9 pd=0 ps=0
-XLgn vinn gn vinn 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=1 ad=13.9 as=13.9 pd=0 ps=0
+XLgp vinp gp vinp 0 sky130_fd_pr__nfet_01v8 w=28.8 l=0.15 nf=1 ad=8.35 as=8.35 pd=0 ps=0
+XLgn vinn gn vinn 0 sky130_fd_pr__nfet_01v8 w=28.8 l=0.15 nf=1 ad=8.35 as=8.35 pd=0 ps=0
 XLgt vcm gtop vcm 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=1 ad=13.9 as=13.9 pd=0 ps=0
 Cw_gp gp 0 30f
 Cw_gn gn 0 30f
