@@ -3,9 +3,10 @@
 set top_cell flash_comparator
 set gds_out build/layout/$top_cell.gds
 
-# snap to the 5 nm grid, halves upward so that a shifted drawing rounds alike
+# Snap to the 5 nm grid, halves upward so that a shifted drawing rounds alike.
+# The small bias keeps a half that sums to a hair under it from rounding down.
 proc s5 {v} {
-    return [format %.3f [expr {floor($v * 200.0 + 0.5) / 200.0}]]
+    return [format %.3f [expr {floor($v * 200.0 + 0.5 + 1e-6) / 200.0}]]
 }
 
 # The core is drawn in its own coordinates and shifted into place.
@@ -120,17 +121,18 @@ if {[file exists $top_cell.mag]} {
 load $top_cell
 snap internal
 
-# make the switch devices
+# Make the switch devices, sizes in um as in the array's netlist. The row
+# switches have their gate contact toward the array and the top-plate switch
+# away from its riser.
 puts "layout: devices"
-mkdev nA sky130_fd_pr__nfet_01v8 w 1.5 l 0.15 nf 1 guard 0 botc 0
-mkdev nC sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 0 botc 0
-mkdev nV sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 botc 0
-mkdev pB sky130_fd_pr__pfet_01v8 w 3 l 0.15 nf 1 guard 0 botc 0
-mkdev pD sky130_fd_pr__pfet_01v8 w 2.5 l 0.2 nf 1 guard 0 botc 0
-mkdev pW sky130_fd_pr__pfet_01v8 w 1 l 0.2 nf 1 guard 0 botc 0
-mkdev pV sky130_fd_pr__pfet_01v8 w 2 l 0.2 nf 1 guard 0 botc 0
-mkdev nT sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 6 guard 0
-mkdev pT sky130_fd_pr__pfet_01v8 w 3 l 0.15 nf 6 guard 0
+set input_w 0.6
+set reference_n_w 1.0
+set reference_p_w 2.5
+set top_switch_w 4.0
+mkdev nI sky130_fd_pr__nfet_01v8 w $input_w l 0.15 nf 1 guard 0 topc 0
+mkdev nR sky130_fd_pr__nfet_01v8 w $reference_n_w l 0.15 nf 1 guard 0 topc 0
+mkdev pR sky130_fd_pr__pfet_01v8 w $reference_p_w l 0.15 nf 1 guard 0 topc 0
+mkdev nT sky130_fd_pr__nfet_01v8 w $top_switch_w l 0.15 nf 1 guard 0 botc 0
 mkdev cap sky130_fd_pr__cap_mim_m3_1 w 3 l 3
 
 # ---------------------------------------------------------------------------
@@ -217,10 +219,7 @@ for {set c 0} {$c < 4} {incr c} {
 }
 
 # Switch columns: the two units of a side in one array column jog on metal3
-# in the channel to the switch columns to the left and to the right. The
-# switch columns are shifted 1.15 um left, because the paired devices of rows
-# A and D reach 1.2 um right of their track and the last column must stay clear
-# of the well edge.
+# in the channel to the switch columns to the left and to the right.
 for {set c 0} {$c < 4} {incr c} {
     set base [unit_x [expr {$c + 1}]]
     foreach side {p n} {
@@ -302,182 +301,86 @@ foreach key [array names line_y] {
     v3 $riser_x([lindex [split $key ,] 0]) $line_y($key)
 }
 
-# The top-plate risers pass between the two switch columns, each switch the
-# same distance from its own riser.
-set xTp 31.5
-set xTn [expr {$riser_x(n) + $riser_x(p) - $xTp}]
-set xw [expr {$xTn + 2.7}]
-set xe [expr {$xTn + 3.8}]
-
 # ---------------------------------------------------------------------------
 # draw the switch rows of each side in its local y, the positive side upward
 
-# set the rows by the y of their gate centres
-set yB 6.2
-set yC 10.65
-set dnw_bottom 13.8
-set yA 16.85
-set yD 20.2
-set rail_D [expr {$yD + 2.37}]
-set dnw_top 22.55
-set side_top 23.7
+# set the rows by the y of their gate centres, and the rails between them
+set yI 5.6
+set yR 8.35
+set yP 11.0
+set rail_vss 7.05
+set rail_vdd 12.7
+set side_top 13.3
 
-# place the clock spine on metal2 and the supply straps left of the array
-set spine(p1b) -4.0
-set spine(p2) -3.0
-set spine(p1) -2.0
-set spine(p2b) -1.0
-set vss_strap -8.5
-set vdd_strap -10.5
-set well_x 2.55
-set vin_x 28.5
+# The supply straps and the p2 and p2b spines run on metal2 under the left
+# dummy column, so the cell ends at the array's left edge.
+set vss_strap -1.0
+set vdd_strap 0.3
+set spine(p2b) 1.4
+set spine(p2) 2.1
+set well_left 3.3
+set well_right [expr {$switch_last + 0.7}]
+set tap_right 36.2
 
 proc side_rows {side} {
-    global yA yB yC yD rail_D dnw_bottom dnw_top side_top spine switch_x switch_last
-    global vss_strap vdd_strap well_x vin_x jog_level xe
-    if {$side eq "p"} {set dnw_right [expr {$xe + 0.5}]} else {set dnw_right 28.5}
-    set right [expr {$switch_last + 1.15}]
+    global yI yR yP rail_vss rail_vdd side_top spine switch_x jog_level
+    global vss_strap vdd_strap well_left well_right tap_right
+    global input_w reference_n_w reference_p_w
+    if {$side eq "p"} {set vin vinp; set gate gp} else {set vin vinn; set gate gn}
+    set gate_I [expr {$yI - $input_w / 2.0 - 0.275}]
+    set gate_R [expr {$yR - $reference_n_w / 2.0 - 0.275}]
+    set gate_P [expr {$yP - $reference_p_w / 2.0 - 0.32}]
 
     for {set k 0} {$k < 8} {incr k} {
         set x $switch_x($side,$k)
 
-        # Place row B, input PMOS in the switched n-well. The 3 um finger sits
-        # 0.5 um above the row centre, so that its gate contact stays on the bus
-        # shared with the well switch.
-        place pB [expr {$x - 0.22}] [expr {$yB + 0.5}]
-        R m1 [expr {$x - 0.555}] [expr {$yB - 2.47}] [expr {$x - 0.325}] [expr {$yB - 1.0}]
-        v1 $x [Y $yB]
+        # place the input NMOS, source up to the input bus
+        place nI [expr {$x - 0.22}] $yI
+        v1 $x [Y $yI]
+        R m1 [expr {$x - 0.555}] [expr {$yI + $input_w / 2.0}] [expr {$x - 0.325}] [expr {$yI + 1.05}]
 
-        # place row C, reference NMOS in the substrate
-        place nC [expr {$x - 0.22}] $yC
-        v1 $x [Y $yC]
-        v1 [expr {$x - 0.44}] [Y $yC]
-
-        # Rows A and D hold two single-finger devices per switch under one gate
-        # bus. The generator alternates the gate contacts of a multi-finger
-        # device at these lengths, which would need a second bus in each row.
-
-        # place row A, input NMOS in the isolated p-well, input outside
-        foreach dx {-0.22 0.78} {place nA [expr {$x + $dx}] [expr {$yA + 0.25}]}
-        foreach dx {-0.44 1.0} {
-            R m1 [expr {$x + $dx - 0.115}] 15.4 [expr {$x + $dx + 0.115}] [expr {$yA - 0.4}]
+        # place the reference NMOS and PMOS, drain on the track
+        place nR [expr {$x - 0.22}] $yR
+        place pR [expr {$x - 0.22}] $yP
+        foreach y [list $yR $yP] {
+            v1 $x [Y $y]
+            v1 [expr {$x - 0.44}] [Y $y]
         }
-        v1 $x [Y $yA]
-        v1 [expr {$x + 0.56}] [Y $yA]
-        R m2 [expr {$x - 0.14}] [expr {$yA - 0.14}] [expr {$x + 0.69}] [expr {$yA + 0.14}]
 
-        # place row D, reference PMOS at vdd, reference outside and strapped
-        # above the end of the bottom-plate track
-        foreach dx {-0.245 0.805} {place pD [expr {$x + $dx}] [expr {$yD + 0.25}]}
-        v1 $x [Y $yD]
-        v1 [expr {$x + 0.56}] [Y $yD]
-        R m2 [expr {$x - 0.14}] [expr {$yD - 0.14}] [expr {$x + 0.69}] [expr {$yD + 0.14}]
-        v1 [expr {$x - 0.49}] [Y $yD]
-        v1 [expr {$x + 1.05}] [Y [expr {$yD + 0.7}]]
-        R m2 [expr {$x - 0.62}] [expr {$yD + 0.56}] [expr {$x + 1.18}] [expr {$yD + 0.84}]
-
-        # Run the bottom plate and reference tracks. A bottom-plate track starts
-        # at its own jog, because the right switch column of an array column lies
-        # over the end of the array track that jogs left.
-        R m2 [expr {$x - 0.14}] $jog_level($side,$k) [expr {$x + 0.14}] [expr {$yD + 0.18}]
-        R m2 [expr {$x - 0.62}] [expr {$yC - 0.18}] [expr {$x - 0.31}] $side_top
+        # run the bottom-plate track up from its jog and the reference track
+        # out to its port
+        R m2 [expr {$x - 0.14}] $jog_level($side,$k) [expr {$x + 0.14}] [expr {$yP + 0.18}]
+        R m2 [expr {$x - 0.62}] [expr {$yR - 0.18}] [expr {$x - 0.31}] $side_top
         pin ref_${side}$k m2 [expr {$x - 0.62}] [Y [expr {$side_top - 0.5}]] [expr {$x - 0.31}] [Y $side_top]
     }
+    set columns [lsort -real [lmap k {0 1 2 3 4 5 6 7} {set switch_x($side,$k)}]]
+    set first [expr {[lindex $columns 0] - 0.22}]
+    set last [expr {[lindex $columns end] - 0.22}]
 
-    # end each gate bus on its spine line
-    R m1 [expr {$spine(p1b) - 0.2}] [expr {$yB + 2.205}] $right [expr {$yB + 2.435}]
-    v1 $spine(p1b) [Y [expr {$yB + 2.32}]] h
-    R m1 [expr {$spine(p2) - 0.2}] [expr {$yC + 0.66}] $right [expr {$yC + 0.89}]
-    v1 $spine(p2) [Y [expr {$yC + 0.775}]] h
-    R m1 [expr {$spine(p1) - 0.2}] [expr {$yA + 1.16}] $right [expr {$yA + 1.39}]
-    v1 $spine(p1) [Y [expr {$yA + 1.275}]] h
-    R m1 [expr {$spine(p2b) - 0.2}] [expr {$yD + 1.705}] $right [expr {$yD + 1.935}]
-    v1 $spine(p2b) [Y [expr {$yD + 1.82}]] h
+    # The boosted gate line is only as long as its row, and the port label
+    # sits on it.
+    pin $gate m1 [expr {$first - 0.145}] [Y [expr {$gate_I - 0.115}]] [expr {$last + 0.145}] [Y [expr {$gate_I + 0.115}]]
+    pin $vin m1 [expr {$first - 0.335}] [Y [expr {$yI + 0.75}]] [expr {$last - 0.105}] [Y [expr {$yI + 1.05}]]
 
-    # join the input buses
-    R m1 [expr {$well_x - 0.75}] [expr {$yB - 2.47}] [expr {$vin_x + 0.2}] [expr {$yB - 2.17}]
-    R m1 [expr {$well_x - 0.75}] 15.4 [expr {$vin_x + 0.2}] 15.7
-    v1 $vin_x [Y [expr {$yB - 2.32}]] h
-    v1 $vin_x [Y 15.55] h
-    if {$side eq "p"} {set vin vinp} else {set vin vinn}
-    pin $vin m2 [expr {$vin_x - 0.14}] [Y [expr {$yB - 2.32}]] [expr {$vin_x + 0.14}] [Y 15.55]
+    # end the p2 and p2b buses on their spines
+    R m1 [expr {$spine(p2) - 0.2}] [expr {$gate_R - 0.115}] [expr {$last + 0.145}] [expr {$gate_R + 0.115}]
+    v1 $spine(p2) [Y $gate_R] h
+    R m1 [expr {$spine(p2b) - 0.2}] [expr {$gate_P - 0.115}] [expr {$last + 0.145}] [expr {$gate_P + 0.115}]
+    v1 $spine(p2b) [Y $gate_P] h
 
-    # draw the switched n-well with its tap and connect switch
-    R nwell [expr {$well_x - 0.85}] [expr {$yB - 2.6}] [expr {$switch_last + 0.45}] [expr {$yB + 3.1}]
-    htap n [expr {$well_x - 0.6}] [expr {$switch_last + 0.2}] [Y [expr {$yB + 2.75}]]
-    place pW [expr {$well_x - 0.245}] [expr {$yB + 1.5}]
-    R m1 [expr {$well_x - 0.605}] [expr {$yB - 2.47}] [expr {$well_x - 0.375}] [expr {$yB + 1.0}]
-    v1 $well_x [Y [expr {$yB + 1.5}]]
-    v1 $well_x [Y [expr {$yB + 2.75}]] h
-    R m2 [expr {$well_x - 0.14}] [expr {$yB + 1.5}] [expr {$well_x + 0.14}] [expr {$yB + 2.75}]
+    # draw the vss rail over its substrate tap, out to the top-plate switches
+    R m1 [expr {$vss_strap - 0.5}] [expr {$rail_vss - 0.25}] [expr {$tap_right + 0.3}] [expr {$rail_vss + 0.25}]
+    htap p [expr {$vss_strap - 0.3}] $tap_right [Y $rail_vss]
 
-    # draw the vss rail of row C over its substrate tap
-    R m1 [expr {$vss_strap - 0.5}] [expr {$yC - 1.2}] [expr {$dnw_right + 0.5}] [expr {$yC - 0.7}]
-    htap p [expr {$vss_strap + 1.0}] [expr {$dnw_right + 0.2}] [Y [expr {$yC - 0.95}]]
-
-    # draw the deep n-well, its vdd ring, the isolated p-well and row D's n-well
-    R dnwell 0.0 $dnw_bottom $dnw_right $dnw_top
-    R nwell -0.4 [expr {$dnw_bottom - 0.4}] [expr {$dnw_right + 0.4}] [expr {$dnw_bottom + 1.03}]
-    R nwell -0.4 [expr {$dnw_bottom - 0.4}] 1.03 [expr {$dnw_top + 0.4}]
-    R nwell [expr {$dnw_right - 1.03}] [expr {$dnw_bottom - 0.4}] [expr {$dnw_right + 0.4}] [expr {$dnw_top + 0.4}]
-    R nwell -0.4 18.25 [expr {$dnw_right + 0.4}] [expr {$dnw_top + 0.4}]
-    htap n 0.2 [expr {$dnw_right - 0.2}] [Y [expr {$dnw_bottom + 0.3}]]
-    R m1 [expr {$vdd_strap - 0.5}] [expr {$dnw_bottom + 0.185}] 0.3 [expr {$dnw_bottom + 0.415}]
-    if {$side eq "p"} {
-        R pwell 1.03 [expr {$dnw_bottom + 1.03}] 27.6 18.25
-        R nwell 27.6 [expr {$dnw_bottom + 1.0}] 29.5 18.3
-        R pwell 29.5 [expr {$dnw_bottom + 1.03}] [expr {$dnw_right - 1.03}] 18.25
-    } else {
-        R pwell 1.03 [expr {$dnw_bottom + 1.03}] [expr {$dnw_right - 1.03}] 18.25
-    }
-
-    # tap the isolated p-well and place its connect switch
-    htap p 1.3 [expr {$switch_last + 0.25}] [Y 15.1]
-    place nC [expr {$well_x - 0.22}] [expr {$yA + 0.5}]
-    R m1 [expr {$well_x - 0.555}] 15.4 [expr {$well_x - 0.325}] $yA
-    v1 $well_x [Y [expr {$yA + 0.5}]]
-    v1 $well_x [Y 15.1] h
-    R m2 [expr {$well_x - 0.14}] 15.1 [expr {$well_x + 0.14}] [expr {$yA + 0.5}]
-
-    # draw the vdd rail of row D over its tap
-    R m1 [expr {$vdd_strap - 0.5}] [expr {$rail_D - 0.25}] [expr {$dnw_right + 0.5}] [expr {$rail_D + 0.25}]
-    htap n 0.2 [expr {$dnw_right - 0.2}] [Y $rail_D]
-
-    # place the rail switches of both wells left of the spine
-    set xv -6.2
-    place nV $xv [expr {$yC + 0.5}]
-    R m1 [expr {$xv - 0.335}] [expr {$yC - 0.9}] [expr {$xv - 0.105}] [expr {$yC - 0.5}]
-    R m1 [expr {$xv - 0.145}] [expr {$yC + 1.66}] [expr {$spine(p1b) + 0.2}] [expr {$yC + 1.89}]
-    v1 $spine(p1b) [Y [expr {$yC + 1.775}]] h
-    v1 [expr {$xv + 0.22}] [Y [expr {$yC + 0.5}]]
-    v2 [expr {$xv + 0.22}] [Y [expr {$yC + 0.5}]]
-    R m3 [expr {$xv + 0.03}] [expr {$yC + 0.5}] [expr {$xv + 0.41}] 15.29
-    R m3 [expr {$xv + 0.03}] 14.91 1.69 15.29
-    v2 1.5 [Y 15.1]
-    v1 1.5 [Y 15.1] h
-
-    place pV $xv $yD
-    R nwell [expr {$xv - 0.8}] [expr {$yD - 1.4}] [expr {$xv + 0.8}] [expr {$yD + 2.85}]
-    htap n [expr {$xv - 0.5}] [expr {$xv + 0.5}] [Y $rail_D]
-    R m1 [expr {$xv - 0.145}] [expr {$yD + 1.205}] [expr {$spine(p1) + 0.2}] [expr {$yD + 1.435}]
-    v1 $spine(p1) [Y [expr {$yD + 1.32}]] h
-    v1 [expr {$xv - 0.245}] [Y $yD]
-    R m2 [expr {$xv - 0.385}] $yD [expr {$xv - 0.105}] $rail_D
-    v1 [expr {$xv - 0.245}] [Y $rail_D] h
-    v1 [expr {$xv + 0.245}] [Y $yD]
-    v2 [expr {$xv + 0.245}] [Y $yD]
-    R m3 -7.69 [expr {$yD - 0.19}] [expr {$xv + 0.435}] [expr {$yD + 0.19}]
-    R m3 -7.69 [expr {$yB + 2.56}] -7.31 [expr {$yD + 0.19}]
-    R m3 -7.69 [expr {$yB + 2.56}] 2.19 [expr {$yB + 2.94}]
-    v2 2.0 [Y [expr {$yB + 2.75}]]
-    v1 2.0 [Y [expr {$yB + 2.75}]] h
+    # draw the PMOS row's n-well and its vdd rail over the tap
+    R nwell $well_left [expr {$gate_P - 0.18}] $well_right [expr {$rail_vdd + 0.35}]
+    R m1 [expr {$vdd_strap - 0.5}] [expr {$rail_vdd - 0.25}] $well_right [expr {$rail_vdd + 0.25}]
+    htap n [expr {$well_left + 0.3}] [expr {$well_right - 0.3}] [Y $rail_vdd]
 
     # tie the rails to the straps
-    foreach y [list [expr {$yC - 0.95}]] {
-        foreach dx {-0.3 0.3} {v1 [expr {$vss_strap + $dx}] [Y $y] h}
-    }
-    foreach y [list $rail_D [expr {$dnw_bottom + 0.3}]] {
-        foreach dx {-0.3 0.3} {v1 [expr {$vdd_strap + $dx}] [Y $y] h}
+    foreach dx {-0.3 0.3} {
+        v1 [expr {$vss_strap + $dx}] [Y $rail_vss] h
+        v1 [expr {$vdd_strap + $dx}] [Y $rail_vdd] h
     }
 }
 
@@ -509,134 +412,103 @@ foreach side {p n} {
     }
 }
 
-# label the spine and the straps
-set spine_low [expr {2 * $array_mid - $side_top}]
-foreach net {p1b p2 p1 p2b} {
-    pin $net m2 [expr {$spine($net) - 0.2}] $spine_low [expr {$spine($net) + 0.2}] $side_top
-}
-pin vss m2 [expr {$vss_strap - 0.5}] $spine_low [expr {$vss_strap + 0.5}] $side_top
-pin vdd m2 [expr {$vdd_strap - 0.5}] $spine_low [expr {$vdd_strap + 0.5}] $side_top
+# label the spines and the straps
+set gate_R [expr {$yR - $reference_n_w / 2.0 - 0.275}]
+set gate_P [expr {$yP - $reference_p_w / 2.0 - 0.32}]
+pin p2 m2 [expr {$spine(p2) - 0.2}] [expr {2 * $array_mid - $gate_R - 0.15}] [expr {$spine(p2) + 0.2}] [expr {$gate_R + 0.15}]
+pin p2b m2 [expr {$spine(p2b) - 0.2}] [expr {2 * $array_mid - $gate_P - 0.15}] [expr {$spine(p2b) + 0.2}] [expr {$gate_P + 0.15}]
+pin vss m2 [expr {$vss_strap - 0.5}] [expr {2 * $array_mid - $rail_vss - 0.25}] [expr {$vss_strap + 0.5}] [expr {$rail_vdd + 0.25}]
+pin vdd m2 [expr {$vdd_strap - 0.5}] [expr {2 * $array_mid - $rail_vdd - 0.25}] [expr {$vdd_strap + 0.5}] [expr {$rail_vdd + 0.25}]
 
-# tie the dummy ring to vss from the left dummy column
-foreach j {1 4} {
-    set y [unit_y $j]
-    rect m3 [expr {$vss_strap - 0.4}] [expr {$y - 0.5}] -2.3 [expr {$y + 0.5}]
-    v2 $vss_strap $y
+# Tie the dummy ring to the vss strap in two row gaps, where the via clears
+# the MIM layer.
+foreach g {0 4} {
+    v2 $vss_strap [expr {-($g + 0.5) * $PY}]
 }
 
 # ---------------------------------------------------------------------------
-# place the top-plate switches right of the positive rows
+# place the top-plate switches above the risers
 puts "layout: top-plate switches"
 
-set side_y0 0.0
-set side_sign 1.0
-# place row A, NMOS in pwell_top with p1e on both gate buses
-place nT $xTp $yA
-place nT $xTn $yA
-place nC [expr {$xw - 0.22}] [expr {$yA + 0.5}]
-rect m1 29.8 [expr {$yA + 1.16}] [expr {$xe + 0.14}] [expr {$yA + 1.39}]
-rect m1 29.8 [expr {$yA - 1.39}] [expr {$xe + 0.14}] [expr {$yA - 1.16}]
-htap p 29.7 [expr {$xw + 0.3}] 15.1
-foreach xc [list $xTp $xTn] {
-    foreach k {0 1 2 3 4 5 6} {
-        set x [expr {$xc + ($k - 3) * 0.48}]
-        if {$k % 2} {v1 $x [expr {$yA + 0.45}]} else {v1 $x [expr {$yA - 0.45}]}
-    }
-    rect m2 [expr {$xc - 1.09}] [expr {$yA + 0.27}] [expr {$xc + 1.09}] [expr {$yA + 0.63}]
-}
-rect m2 29.46 [expr {$yA - 0.63}] [expr {$xw - 0.3}] [expr {$yA - 0.27}]
-rect m1 [expr {$xw - 0.555}] [expr {$yA - 0.63}] [expr {$xw - 0.325}] [expr {$yA}]
-v1 [expr {$xw - 0.44}] [expr {$yA - 0.45}]
-v1 $xw [expr {$yA + 0.5}]
-v1 $xw 15.1 h
-rect m2 [expr {$xw - 0.14}] 15.1 [expr {$xw + 0.14}] [expr {$yA + 0.5}]
-
-# place row B, PMOS in nwell_top with p1eb on both gate buses
-rect nwell 29.5 [expr {$yB - 2.6}] $xe [expr {$yB + 3.1}]
-place pT $xTp $yB
-place pT $xTn $yB
-place pW [expr {$xw - 0.245}] [expr {$yB + 1.0}]
-rect m1 29.8 [expr {$yB + 1.705}] [expr {$xe + 0.64}] [expr {$yB + 1.935}]
-rect m1 29.8 [expr {$yB - 1.935}] [expr {$xe + 0.64}] [expr {$yB - 1.705}]
-htap n 29.8 [expr {$xw + 0.85}] [expr {$yB + 2.75}]
-foreach xc [list $xTp $xTn] {
-    foreach k {0 1 2 3 4 5 6} {
-        set x [expr {$xc + ($k - 3) * 0.48}]
-        if {$k % 2} {v1 $x [expr {$yB + 0.8}]} else {v1 $x [expr {$yB - 0.8}]}
-    }
-    rect m2 [expr {$xc - 1.09}] [expr {$yB + 0.62}] [expr {$xc + 1.09}] [expr {$yB + 0.98}]
-}
-rect m2 29.46 [expr {$yB - 0.98}] [expr {$xw - 0.3}] [expr {$yB - 0.62}]
-rect m1 [expr {$xw - 0.605}] [expr {$yB - 0.98}] [expr {$xw - 0.375}] [expr {$yB + 0.5}]
-v1 [expr {$xw - 0.49}] [expr {$yB - 0.8}]
-v1 $xw [expr {$yB + 1.0}]
-v1 $xw [expr {$yB + 2.75}] h
-rect m2 [expr {$xw - 0.14}] [expr {$yB + 1.0}] [expr {$xw + 0.14}] [expr {$yB + 2.75}]
-
-# join the vcm bars of both rows
-pin vcm m2 29.46 [expr {$yB - 0.98}] 29.74 [expr {$yA - 0.27}]
-
-# run the risers from the switches' top plates, jogged on metal3
-foreach y [list [expr {$yA + 0.45}] [expr {$yB + 0.8}]] {
-    v2 $xTp $y
-    v2 $xTn $y
-    rect m3 $xTp [expr {$y - 0.25}] $riser_x(p) [expr {$y + 0.25}]
-    rect m3 $riser_x(n) [expr {$y - 0.25}] $xTn [expr {$y + 0.25}]
+# The two switches are each other's mirror image about the middle of the
+# risers, drains inward. They sit 0.1 um inside their risers to keep the
+# n-well of the latch's PMOS row 0.34 um from the right one.
+set yT 3.0
+set top_half [expr {$top_switch_w / 2.0}]
+set xTp [expr {$riser_x(p) - 0.12}]
+set xTn [expr {$riser_x(n) + 0.12}]
+set riser_top [expr {$yT - $top_half + 0.3}]
+place nT $xTp $yT
+place nT $xTn $yT
+foreach side {p n} x [list [expr {$xTp + 0.22}] [expr {$xTn - 0.22}]] {
+    v1 $x $riser_top
+    v2 $riser_x($side) $riser_top
+    rect m2 [expr {min($x, $riser_x($side)) - 0.14}] [expr {$riser_top - 0.19}] [expr {max($x, $riser_x($side)) + 0.14}] [expr {$riser_top + 0.19}]
 }
 
-# place row C, the rail switch of pwell_top in the substrate
-set xc [expr {$xw - 0.82}]
-place nV $xc [expr {$yC + 0.5}]
-rect m1 [expr {$xc - 0.335}] [expr {$yC - 0.9}] [expr {$xc - 0.105}] [expr {$yC - 0.5}]
-v1 [expr {$xc + 0.22}] [expr {$yC + 0.5}]
-rect m2 [expr {$xc + 0.08}] [expr {$yC + 0.5}] [expr {$xc + 0.36}] 15.1
-v1 [expr {$xc + 0.22}] 15.1 h
-rect m1 [expr {$xc - 0.145}] [expr {$yC + 1.66}] [expr {$xe + 0.64}] [expr {$yC + 1.89}]
+# The gt line is the short bar between the two gate contacts, on the far side
+# of the switches from the risers.
+pin gt m1 [expr {$xTp - 0.145}] [expr {$yT + $top_half + 0.16}] [expr {$xTn + 0.145}] [expr {$yT + $top_half + 0.39}]
 
-# place row D, the rail switch of nwell_top at vdd
-set xd [expr {$xw + 0.355}]
-place pV $xd [expr {$yD + 0.5}]
-rect m1 [expr {$xd - 0.145}] [expr {$yD + 1.705}] [expr {$xe + 0.14}] [expr {$yD + 1.935}]
-v1 [expr {$xd - 0.245}] [expr {$yD + 0.5}]
-rect m2 [expr {$xd - 0.385}] [expr {$yD + 0.5}] [expr {$xd - 0.105}] $rail_D
-v1 [expr {$xd - 0.245}] $rail_D h
-v1 [expr {$xw + 0.6}] [expr {$yD + 0.5}]
-rect m2 [expr {$xw + 0.46}] [expr {$yB + 2.75}] [expr {$xw + 0.74}] [expr {$yD + 0.5}]
-v1 [expr {$xw + 0.6}] [expr {$yB + 2.75}] h
-
-# run the p1e and p1eb lines
-pin p1e m2 [expr {$xe - 0.14}] [expr {$yA - 1.39}] [expr {$xe + 0.14}] [expr {$yD + 1.935}]
-v1 $xe [expr {$yA + 1.275}] h
-v1 $xe [expr {$yA - 1.275}] h
-v1 $xe [expr {$yD + 1.82}] h
-pin p1eb m2 [expr {$xe + 0.36}] [expr {$yB - 1.935}] [expr {$xe + 0.64}] [expr {$yC + 1.89}]
-v1 [expr {$xe + 0.5}] [expr {$yB + 1.82}] h
-v1 [expr {$xe + 0.5}] [expr {$yB - 1.82}] h
-v1 [expr {$xe + 0.5}] [expr {$yC + 1.775}] h
+# join the sources over the gate bar
+foreach x [list [expr {$xTp - 0.22}] [expr {$xTn + 0.22}]] {
+    v1 $x [expr {$yT + $top_half - 0.5}]
+    rect m2 [expr {$x - 0.14}] [expr {$yT + $top_half - 0.5}] [expr {$x + 0.14}] [expr {$yT + $top_half + 0.9}]
+}
+pin vcm m2 [expr {$xTp - 0.36}] [expr {$yT + $top_half + 0.62}] [expr {$xTn + 0.36}] [expr {$yT + $top_half + 0.9}]
 
 # ---------------------------------------------------------------------------
 # draw the comparator core right of the array
 puts "layout: comparator core"
 
-# make the core devices; a key ending in d is a dummy, gate contact at its source end
-mkdev nI sky130_fd_pr__nfet_01v8 w 4 l 0.75 nf 1 guard 0 botc 0
-mkdev nId sky130_fd_pr__nfet_01v8 w 4 l 0.75 nf 1 guard 0 topc 0
-mkdev nTail sky130_fd_pr__nfet_01v8 w 3 l 0.15 nf 1 guard 0 botc 0
-mkdev pP sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0
-mkdev nL1 sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 0 botc 0
-mkdev nL1d sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 0
-mkdev nR sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 1 guard 0 botc 0
-mkdev nRd sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 1 guard 0 topc 0
-mkdev pL sky130_fd_pr__pfet_01v8 w 3 l 0.15 nf 1 guard 0 botc 0
-mkdev pT2 sky130_fd_pr__pfet_01v8 w 4 l 0.18 nf 1 guard 0 botc 0
-mkdev pS sky130_fd_pr__pfet_01v8 w 2 l 0.2 nf 1 guard 0 botc 0
-mkdev gp084 sky130_fd_pr__pfet_01v8 w 0.84 l 0.18 nf 1 guard 0 topc 0
-mkdev gp126 sky130_fd_pr__pfet_01v8 w 1.26 l 0.18 nf 1 guard 0 topc 0
-mkdev gp100 sky130_fd_pr__pfet_01v8 w 1 l 0.18 nf 1 guard 0 topc 0
-mkdev gp400 sky130_fd_pr__pfet_01v8 w 4 l 0.18 nf 1 guard 0 topc 0
-mkdev gn042 sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 botc 0
-mkdev gn050 sky130_fd_pr__nfet_01v8 w 0.5 l 0.15 nf 1 guard 0 botc 0
-mkdev gn200 sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 botc 0
+# core device sizes in um, width and length, as in the core's netlists
+set pair_w 8.0
+set pair_l 0.75
+set preamp_tail {3.0 0.15}
+set precharge {0.42 0.15}
+set latch_pmos_w 6.0
+set latch_nmos_w 2.0
+set reset_w 6.0
+set latch_tail {4.0 0.18}
+set strobe_nmos {0.42 1.5}
+set strobe_pmos {2.0 0.2}
+set sr_inverter_p {0.84 0.18}
+set sr_inverter_n {0.42 0.15}
+set sr_nor_p {1.26 0.18}
+set sr_nor_n {0.42 0.15}
+set sr_driver1_p {1.0 0.18}
+set sr_driver1_n {0.5 0.15}
+set sr_driver2_p {4.0 0.18}
+set sr_driver2_n {2.0 0.15}
+
+# Each pair of the preamp and latch is drawn as two fingers a side, except
+# the reset pair, whose kit mismatch grows for narrow fingers.
+set pair_finger [expr {$pair_w / 2.0}]
+set latch_pmos_finger [expr {$latch_pmos_w / 2.0}]
+set latch_nmos_finger [expr {$latch_nmos_w / 2.0}]
+
+# Make a core device once for each size. A gate contact at the bottom marks
+# a dummy or a PMOS of the SR latch.
+proc core_device {type w l contact} {
+    set key "$type/$w/$l/$contact"
+    if {![info exists ::dev($key)]} {
+        if {$contact eq "top"} {set side {botc 0}} else {set side {topc 0}}
+        eval [list mkdev $key sky130_fd_pr__${type}fet_01v8 w $w l $l nf 1 guard 0] $side
+    }
+    return $key
+}
+set nI [core_device n $pair_finger $pair_l top]
+set nId [core_device n $pair_finger $pair_l bottom]
+set nTail [core_device n {*}$preamp_tail top]
+set pP [core_device p {*}$precharge bottom]
+set nL1 [core_device n $latch_nmos_finger 0.15 top]
+set nL1d [core_device n $latch_nmos_finger 0.15 bottom]
+set nR [core_device n $reset_w 0.15 top]
+set nRd [core_device n $reset_w 0.15 bottom]
+set pL [core_device p $latch_pmos_finger 0.15 top]
+set pT2 [core_device p {*}$latch_tail top]
+set nS [core_device n {*}$strobe_nmos top]
+set pS [core_device p {*}$strobe_pmos top]
 
 # set the x of the core's straps and vertical nets
 set core_vss 63.5
@@ -646,12 +518,13 @@ set x_fn 52.67
 set x_outp 47.6
 set x_outn 46.6
 set x_strobe 61.4
+set core_left_edge 45.3
 
-# The core sits right of the array, below the top-plate switches.
+# The core is drawn in its own coordinates, right of the risers, and moved
+# down once its height is known, so that the SR latch's vdd rail continues
+# the vdd rail of the positive side's PMOS row.
 set shift_x -9.0
-set shift_y -18.0
-rect m2 [expr {$core_vss - 0.5}] -15.5 [expr {$core_vss + 0.5}] [expr {24.9 - $shift_y}]
-rect m2 [expr {$core_vdd - 0.5}] [expr {-48.6 - $shift_y}] [expr {$core_vdd + 0.5}] 20.0
+set shift_y 0.0
 
 # draw a core rail from x1 to its strap over a tap strip from t1 to t2
 proc core_rail {net y x1 t1 t2} {
@@ -666,6 +539,52 @@ proc core_rail {net y x1 t1 t2} {
     }
     rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
 }
+
+# set the rows from the input pair upward
+set y_in -10.5
+set in_half [expr {$pair_finger / 2.0}]
+set in_gate [expr {$y_in + $in_half + 0.275}]
+set in_rail [expr {$y_in - $in_half - 0.95}]
+set in_drain [expr {$in_half - 0.8}]
+set tail_gate [expr {$y_in + [lindex $preamp_tail 0] / 2.0 + 0.275}]
+
+set y_pre -6.2
+set pre_half [expr {[lindex $precharge 0] / 2.0}]
+set pre_gate [expr {$y_pre - $pre_half - 0.32}]
+set pre_rail [expr {$y_pre + $pre_half + 0.64}]
+
+set y_n -3.1
+set n_half [expr {$latch_nmos_finger / 2.0}]
+set n_gate [expr {$y_n + $n_half + 0.275}]
+set n_rail [expr {$y_n - $n_half - 1.05}]
+set y_outn [expr {$y_n + 0.25}]
+set y_outp [expr {$y_n - 0.25}]
+set rs_bottom [expr {$y_n - $n_half - 0.25}]
+set rs_gate [expr {$rs_bottom + $reset_w + 0.275}]
+set y_fn [expr {$rs_gate + 0.145}]
+set y_fp [expr {$rs_gate + 0.565}]
+
+# The latch PMOS fingers and the latch tail end level at the top, so their
+# gate contacts share one line.
+set p_rail [expr {$rs_gate + 1.625}]
+set y_p [expr {$p_rail + 1.75}]
+set p_bottom [expr {$p_rail + 0.45}]
+set p_top [expr {$p_bottom + max([lindex $latch_tail 0], $latch_pmos_finger)}]
+set p_gate [expr {$p_top + 0.32}]
+set y_tail [expr {$p_top - 0.8}]
+
+# The SR latch rows are set by their widest devices.
+set sr_nmos_max [expr {max([lindex $sr_inverter_n 0], [lindex $sr_nor_n 0], [lindex $sr_driver1_n 0], [lindex $sr_driver2_n 0])}]
+set sr_pmos_max [expr {max([lindex $sr_inverter_p 0], [lindex $sr_nor_p 0], [lindex $sr_driver1_p 0], [lindex $sr_driver2_p 0])}]
+set yL_vss [expr {$p_top + 1.05}]
+set yL_npad [expr {$yL_vss + 0.45 + $sr_nmos_max + 0.275}]
+set yL_track [list [expr {$yL_npad + 0.55}] [expr {$yL_npad + 1.05}] [expr {$yL_npad + 1.55}] [expr {$yL_npad + 2.05}]]
+set yL_ppad [expr {$yL_npad + 2.6}]
+set yL_vdd [expr {$yL_ppad + 0.32 + $sr_pmos_max + 0.455}]
+set shift_y [expr {$rail_vdd - $yL_vdd}]
+
+rect m2 [expr {$core_vss - 0.5}] -15.5 [expr {$core_vss + 0.5}] [expr {$yL_vdd + 0.25}]
+rect m2 [expr {$core_vdd - 0.5}] [expr {$pre_rail - 0.25}] [expr {$core_vdd + 0.5}] [expr {$yL_vdd + 0.25}]
 
 # place the integration capacitors in one column: dummy, fp, fn, dummy
 set x_cap 58.0
@@ -697,125 +616,117 @@ foreach net {fp fn} j {1 2} {
 # pair has its drain on the left, so every drain has the other side's drain
 # on one side and its own gate on the other, and the drain currents of each
 # pair run one each way.
-set y_in -10.5
 set in_x {46.0 47.7 49.4 51.1 52.8 54.5}
 foreach x $in_x role {d a b b a d} drain {0 1 -1 1 -1 0} {
     if {$role eq "d"} {
-        place nId $x $y_in
-        rect m1 [expr {$x - 0.635}] [expr {$y_in - 2.95}] [expr {$x + 0.635}] [expr {$y_in - 1.7}]
+        place $nId $x $y_in
+        rect m1 [expr {$x - 0.635}] $in_rail [expr {$x + 0.635}] [expr {$y_in - $in_half + 0.3}]
         continue
     }
-    place nI $x $y_in
+    place $nI $x $y_in
     v1 [expr {$x - $drain * 0.52}] $y_in v h
     if {$role eq "a"} {
-        v1 [expr {$x + $drain * 0.52}] [expr {$y_in + 1.2}] v h
-        rect m1 [expr {$x - 0.145}] [expr {$y_in + 2.16}] [expr {$x + 0.145}] [expr {$y_in + 3.005}]
-        v1 $x [expr {$y_in + 2.875}] v h
+        v1 [expr {$x + $drain * 0.52}] [expr {$y_in + $in_drain}] v h
+        rect m1 [expr {$x - 0.145}] [expr {$in_gate - 0.115}] [expr {$x + 0.145}] [expr {$in_gate + 0.73}]
+        v1 $x [expr {$in_gate + 0.6}] v h
     } else {
-        v1 [expr {$x + $drain * 0.52}] [expr {$y_in - 1.2}] v h
+        v1 [expr {$x + $drain * 0.52}] [expr {$y_in - $in_drain}] v h
     }
 }
 set x_tail 56.4
-place nTail $x_tail $y_in
+place $nTail $x_tail $y_in
 v1 [expr {$x_tail - 0.22}] $y_in v h
-rect m1 [expr {$x_tail + 0.105}] [expr {$y_in - 2.95}] [expr {$x_tail + 0.335}] [expr {$y_in - 1.5}]
-v1 $x_tail [expr {$y_in + 1.775}] h h
-rect m2 $x_tail [expr {$y_in + 1.635}] $x_strobe [expr {$y_in + 1.915}]
-v2 $x_strobe [expr {$y_in + 1.775}] h
-rect m2 48.09 [expr {$y_in + 1.06}] 52.82 [expr {$y_in + 1.34}]
+rect m1 [expr {$x_tail + 0.105}] $in_rail [expr {$x_tail + 0.335}] [expr {$y_in - [lindex $preamp_tail 0] / 2.0}]
+v1 $x_tail $tail_gate h h
+rect m2 $x_tail [expr {$tail_gate - 0.14}] $x_strobe [expr {$tail_gate + 0.14}]
+v2 $x_strobe $tail_gate h
+rect m2 48.09 [expr {$y_in + $in_drain - 0.14}] 52.82 [expr {$y_in + $in_drain + 0.14}]
 rect m2 47.05 [expr {$y_in - 0.14}] [expr {$x_tail - 0.09}] [expr {$y_in + 0.14}]
-rect m2 48.09 [expr {$y_in - 1.34}] 52.82 [expr {$y_in - 1.06}]
-v2 $x_fp [expr {$y_in + 1.2}] h
-v2 $x_fn [expr {$y_in - 1.2}] h
-rect m1 49.045 [expr {$y_in + 2.16}] 51.455 [expr {$y_in + 2.39}]
-v1 50.25 [expr {$y_in + 2.275}] h h
+rect m2 48.09 [expr {$y_in - $in_drain - 0.14}] 52.82 [expr {$y_in - $in_drain + 0.14}]
+v2 $x_fp [expr {$y_in + $in_drain}] h
+v2 $x_fn [expr {$y_in - $in_drain}] h
+rect m1 49.045 [expr {$in_gate - 0.115}] 51.455 [expr {$in_gate + 0.115}]
+v1 50.25 $in_gate h h
 set bar_x1 [expr {$riser_x(p) - $shift_x}]
-rect m2 $bar_x1 [expr {$y_in + 2.135}] 52.98 [expr {$y_in + 2.415}]
-rect m2 $bar_x1 [expr {$y_in + 2.735}] 52.98 [expr {$y_in + 3.015}]
+rect m2 $bar_x1 [expr {$in_gate - 0.14}] 52.98 [expr {$in_gate + 0.14}]
+rect m2 $bar_x1 [expr {$in_gate + 0.46}] 52.98 [expr {$in_gate + 0.74}]
 
 # Shield the drain and gate bars with vss lines tied to the left dummy, so
 # that the two bars of each pair have like neighbours at like distances.
 set x_tie 45.48
-rect m1 [expr {$x_tie - 0.115}] [expr {$y_in + 1.8}] [expr {$x_tie + 0.115}] [expr {$y_in + 3.345}]
-foreach dy {-1.805 1.805 3.345} {
-    rect m2 [expr {$x_tie - 0.13}] [expr {$y_in + $dy - 0.14}] 52.98 [expr {$y_in + $dy + 0.14}]
-    v1 $x_tie [expr {$y_in + $dy}] v h
+rect m1 [expr {$x_tie - 0.115}] [expr {$y_in + $in_half - 0.2}] [expr {$x_tie + 0.115}] [expr {$in_gate + 1.07}]
+foreach y [list [expr {$y_in - $in_half + 0.195}] [expr {$y_in + $in_half - 0.195}] [expr {$in_gate + 1.07}]] {
+    rect m2 [expr {$x_tie - 0.13}] [expr {$y - 0.14}] 52.98 [expr {$y + 0.14}]
+    v1 $x_tie $y v h
 }
 
-core_rail vss [expr {$y_in - 2.95}] 45.3 45.5 62.6
+core_rail vss $in_rail $core_left_edge 45.5 62.6
 
 # place the precharge row D A B D, A = XMprep (fp) and B = XMpren (fn)
-set y_pre -6.2
 set x_pre [expr {($x_fn + $x_fp) / 2.0}]
-rect nwell [expr {$x_pre - 2.3}] [expr {$y_pre - 1.0}] [expr {$x_pre + 2.3}] [expr {$y_pre + 1.15}]
+rect nwell [expr {$x_pre - 2.3}] [expr {$y_pre - $pre_half - 0.79}] [expr {$x_pre + 2.3}] [expr {$y_pre + $pre_half + 0.94}]
 foreach dx {-1.5 -0.5 0.5 1.5} role {d a b d} {
     set x [expr {$x_pre + $dx}]
-    place pP $x $y_pre
+    place $pP $x $y_pre
     if {$role eq "d"} {
-        rect m1 [expr {$x - 0.335}] [expr {$y_pre - 0.645}] [expr {$x + 0.335}] [expr {$y_pre + 0.85}]
+        rect m1 [expr {$x - 0.335}] [expr {$pre_gate - 0.115}] [expr {$x + 0.335}] $pre_rail
     }
 }
 foreach dx {-0.28 0.28} {
-    rect m1 [expr {$x_pre + $dx - 0.115}] [expr {$y_pre}] [expr {$x_pre + $dx + 0.115}] [expr {$y_pre + 0.85}]
+    rect m1 [expr {$x_pre + $dx - 0.115}] [expr {$y_pre}] [expr {$x_pre + $dx + 0.115}] $pre_rail
 }
 v1 $x_fp $y_pre
 v2 $x_fp $y_pre
 v1 $x_fn $y_pre
 v2 $x_fn $y_pre
-rect m1 [expr {$x_pre - 0.645}] [expr {$y_pre - 0.645}] [expr {$x_pre + 0.645}] [expr {$y_pre - 0.415}]
-v1 $x_pre [expr {$y_pre - 0.53}] h h
-rect m2 [expr {$x_fp - 1.0}] [expr {$y_pre - 0.67}] $x_strobe [expr {$y_pre - 0.39}]
-v2 $x_strobe [expr {$y_pre - 0.53}] h
-core_rail vdd [expr {$y_pre + 0.85}] [expr {$x_pre - 2.0}] [expr {$x_pre - 1.85}] [expr {$x_pre + 1.85}]
+rect m1 [expr {$x_pre - 0.645}] [expr {$pre_gate - 0.115}] [expr {$x_pre + 0.645}] [expr {$pre_gate + 0.115}]
+v1 $x_pre $pre_gate h h
+rect m2 [expr {$x_fp - 1.0}] [expr {$pre_gate - 0.14}] $x_strobe [expr {$pre_gate + 0.14}]
+v2 $x_strobe $pre_gate h
+core_rail vdd $pre_rail [expr {$x_pre - 2.0}] [expr {$x_pre - 1.85}] [expr {$x_pre + 1.85}]
 
 # Place the latch NMOS row: D A B B A D of XMndn and XMndp, then D A B D of
 # XMrsp and XMrsn, then the strobe inverter's NMOS. XMndn takes the outer
 # fingers, so outp carries the long gate bar of this row and outn that of the
 # PMOS row. outn drains to the upper bar and outp to the lower one.
-set y_n -3.1
-set y_outn [expr {$y_n + 0.25}]
-set y_outp [expr {$y_n - 0.25}]
 foreach x {46.0 47.05 48.1 49.15 50.2 51.25} role {d a b b a d} {
     if {$role eq "d"} {
-        place nL1d $x $y_n
-        rect m1 [expr {$x - 0.335}] [expr {$y_n - 1.55}] [expr {$x + 0.335}] [expr {$y_n - 0.4}]
+        place $nL1d $x $y_n
+        rect m1 [expr {$x - 0.335}] $n_rail [expr {$x + 0.335}] [expr {$y_n - $n_half + 0.1}]
         continue
     }
-    place nL1 $x $y_n
-    rect m1 [expr {$x - 0.335}] [expr {$y_n - 1.3}] [expr {$x - 0.105}] [expr {$y_n - 0.5}]
+    place $nL1 $x $y_n
+    rect m1 [expr {$x - 0.335}] [expr {$n_rail + 0.25}] [expr {$x - 0.105}] [expr {$y_n - $n_half}]
     if {$role eq "a"} {
         v1 [expr {$x + 0.22}] $y_outn v h
-        rect m1 [expr {$x - 0.145}] [expr {$y_n + 0.66}] [expr {$x + 0.145}] [expr {$y_n + 1.58}]
-        v1 $x [expr {$y_n + 1.45}] v h
+        rect m1 [expr {$x - 0.145}] [expr {$n_gate - 0.115}] [expr {$x + 0.145}] [expr {$n_gate + 0.805}]
+        v1 $x [expr {$n_gate + 0.675}] v h
     } else {
         v1 [expr {$x + 0.22}] $y_outp v h
     }
 }
-rect m1 47.955 [expr {$y_n + 0.66}] 49.295 [expr {$y_n + 0.89}]
-v1 48.625 [expr {$y_n + 0.775}] h v
-rect m2 48.495 $y_outn 48.755 [expr {$y_n + 0.775}]
-rect m2 [expr {$x_outn - 0.19}] [expr {$y_n + 1.31}] 50.38 [expr {$y_n + 1.59}]
+rect m1 47.955 [expr {$n_gate - 0.115}] 49.295 [expr {$n_gate + 0.115}]
+v1 48.625 $n_gate h v
+rect m2 48.495 $y_outn 48.755 $n_gate
+rect m2 [expr {$x_outn - 0.19}] [expr {$n_gate + 0.535}] 50.38 [expr {$n_gate + 0.815}]
 
-# XMrsp and XMrsn are one 6 um finger each, because the kit's NMOS mismatch
-# grows for narrow fingers. Their gates and bars lie 4.5 um above those of the
-# 1 um pair.
+# XMrsp and XMrsn are one finger each, whose bottom ends lie 0.25 um below
+# those of the latch pair. Their gate bars lie above the whole row.
 set rs_x 52.3
-set y_rs [expr {$y_n + 2.25}]
-set y_fn [expr {$y_n + 5.67}]
-set y_fp [expr {$y_n + 6.09}]
+set y_rs [expr {$rs_bottom + $reset_w / 2.0}]
 foreach j {0 1 2 3} role {d a b d} {
     set x [expr {$rs_x + 1.05 * $j}]
     if {$role eq "d"} {
-        place nRd $x $y_rs
-        rect m1 [expr {$x - 0.335}] [expr {$y_n - 1.55}] [expr {$x + 0.335}] [expr {$y_n - 0.65}]
+        place $nRd $x $y_rs
+        rect m1 [expr {$x - 0.335}] $n_rail [expr {$x + 0.335}] [expr {$rs_bottom + 0.1}]
         continue
     }
-    place nR $x $y_rs
-    rect m1 [expr {$x - 0.335}] [expr {$y_n - 1.3}] [expr {$x - 0.105}] [expr {$y_n - 0.75}]
+    place $nR $x $y_rs
+    rect m1 [expr {$x - 0.335}] [expr {$n_rail + 0.25}] [expr {$x - 0.105}] $rs_bottom
     if {$role eq "a"} {set drain $y_outp; set gate $y_fp} else {set drain $y_outn; set gate $y_fn}
     set drain_x($role) [expr {$x + 0.22}]
     v1 $drain_x($role) $drain v h
-    rect m1 [expr {$x - 0.145}] [expr {$y_n + 5.41}] [expr {$x + 0.145}] [expr {$gate + 0.13}]
+    rect m1 [expr {$x - 0.145}] [expr {$rs_gate - 0.115}] [expr {$x + 0.145}] [expr {$gate + 0.13}]
     v1 $x $gate v h
 }
 set bar_x2 [expr {$rs_x + 2.28}]
@@ -831,58 +742,63 @@ rect m2 [expr {$x_fp - 0.19}] [expr {$y_fp - 0.14}] $bar_x2 [expr {$y_fp + 0.14}
 v2 $x_fp $y_fp h
 v2 $x_fn $y_fn h
 set x_tie [expr {$x_fp - 0.2}]
-rect m1 [expr {$x_tie - 0.115}] [expr {$y_n + 0.5}] [expr {$x_tie + 0.115}] [expr {$y_n + 6.6}]
-foreach dy {5.16 6.6} o {v h} {
-    rect m2 [expr {$x_fp - 0.89}] [expr {$y_n + $dy - 0.14}] $bar_x2 [expr {$y_n + $dy + 0.14}]
-    v1 $x_tie [expr {$y_n + $dy}] $o h
+set rs_lines [list [expr {$rs_gate - 0.365}] [expr {$rs_gate + 1.075}]]
+rect m1 [expr {$x_tie - 0.115}] [expr {$y_n + $n_half}] [expr {$x_tie + 0.115}] [lindex $rs_lines 1]
+foreach y $rs_lines o {v h} {
+    rect m2 [expr {$x_fp - 0.89}] [expr {$y - 0.14}] $bar_x2 [expr {$y + 0.14}]
+    v1 $x_tie $y $o h
 }
 
 # Shield the outer side of the fp and fn verticals through the row. Without
 # these lines Magic couples fp to the outp vertical 3.3 um away, and fn to the
 # substrate.
 foreach x [list [expr {$x_fp - 0.7}] [expr {$x_fn + 0.7}]] {
-    rect m3 [expr {$x - 0.15}] [expr {$y_n + 0.5}] [expr {$x + 0.15}] [expr {$y_n + 6.79}]
-    v2 $x [expr {$y_n + 6.6}] h
+    rect m3 [expr {$x - 0.15}] [expr {$y_n + $n_half}] [expr {$x + 0.15}] [expr {$rs_gate + 1.265}]
+    v2 $x [lindex $rs_lines 1] h
 }
 v2 $x_outn $y_outn h
 v2 $x_outp $y_outp h
-v2 $x_outp [expr {$y_n + 1.45}] h
+v2 $x_outp [expr {$n_gate + 0.675}] h
+
+# Place the strobe inverter's NMOS by its drain, which stays under the
+# strobe_b line whatever the length, and reach its gate from the strobe line.
 set x_inv 61.8
-place nL1 $x_inv $y_n
-rect m1 [expr {$x_inv - 0.335}] [expr {$y_n - 1.3}] [expr {$x_inv - 0.105}] [expr {$y_n - 0.5}]
-rect m1 [expr {$x_strobe - 0.15}] [expr {$y_n + 0.66}] [expr {$x_inv + 0.145}] [expr {$y_n + 0.89}]
-v1 $x_strobe [expr {$y_n + 0.775}] h
-v2 $x_strobe [expr {$y_n + 0.775}] h
+set strobe_n_half [expr {[lindex $strobe_nmos 0] / 2.0}]
+set strobe_n_gate [expr {$y_n + $strobe_n_half + 0.275}]
+set sn_strip [expr {[lindex $strobe_nmos 1] / 2.0 + 0.145}]
+set x_sn [expr {$x_inv + 0.22 - $sn_strip}]
+place $nS $x_sn $y_n
+rect m1 [expr {$x_sn - $sn_strip - 0.115}] [expr {$n_rail + 0.25}] [expr {$x_sn - $sn_strip + 0.115}] [expr {$y_n - $strobe_n_half}]
+rect m1 [expr {min($x_strobe - 0.15, $x_sn - 0.145)}] [expr {$strobe_n_gate - 0.115}] [expr {max($x_strobe + 0.15, $x_sn + 0.145)}] [expr {$strobe_n_gate + 0.115}]
+v1 $x_strobe $strobe_n_gate h
+v2 $x_strobe $strobe_n_gate h
 v1 [expr {$x_inv + 0.22}] $y_n
-core_rail vss [expr {$y_n - 1.55}] 45.3 45.5 62.6
+core_rail vss $n_rail $core_left_edge 45.5 62.6
 
 # Place the latch PMOS row: D A B B A D of XMpup and XMpun, the latch tail
 # and the strobe inverter's PMOS. As in the input row, the second device of
 # each pair has its drain on the left, because the sources are on the latch
-# tail and not on a rail.
-set y_p 5.8
-set y_pc [expr {$y_p + 0.7}]
-set y_tail [expr {$y_pc + 1.2}]
-rect nwell 45.3 3.6 62.6 9.0
+# tail and not on a rail. The row's n-well starts 0.15 um inside the core,
+# clear of the top-plate switch beside it.
+rect nwell 45.455 [expr {$p_rail - 0.45}] 62.6 [expr {$p_top + 0.5}]
 
-# The 3 um fingers end level with the top of the latch tail, so their gate
-# contacts line up with the tail's. Their dummies are the same device with the
-# gate at the top, tied there to both ends, because a gate contact at the bottom
-# would land on the vdd rail's tap. The drain and tail bars sit 1.2 um above
-# the tail's centre to keep the outp stub between the two tail sources short.
-set y_pl [expr {$y_pc + 0.5}]
+# The dummies are the same device with the gate at the top, tied there to
+# both ends, because a gate contact at the bottom would land on the vdd
+# rail's tap. The drain and tail bars sit 0.8 um below the top to keep the
+# outp stub between the two tail sources short.
+set y_pl [expr {$p_top - $latch_pmos_finger / 2.0}]
 foreach x {46.0 47.05 48.1 49.15 50.2 51.25} role {d a b b a d} drain {0 1 -1 1 -1 0} {
-    place pL $x $y_pl
+    place $pL $x $y_pl
     if {$role eq "d"} {
-        rect m1 [expr {$x - 0.335}] [expr {$y_p - 1.75}] [expr {$x + 0.335}] [expr {$y_pl - 1.4}]
-        rect m1 [expr {$x - 0.335}] [expr {$y_pc + 1.9}] [expr {$x + 0.335}] [expr {$y_pc + 2.435}]
+        rect m1 [expr {$x - 0.335}] $p_rail [expr {$x + 0.335}] [expr {$p_top - $latch_pmos_finger + 0.1}]
+        rect m1 [expr {$x - 0.335}] [expr {$p_top - 0.1}] [expr {$x + 0.335}] [expr {$p_gate + 0.115}]
         continue
     }
     v1 [expr {$x - $drain * 0.22}] $y_tail v h
     if {$role eq "a"} {
         v1 [expr {$x + $drain * 0.22}] [expr {$y_tail + 0.6}] v h
-        v1 $x [expr {$y_pc + 2.32}] h v
-        rect m2 [expr {$x - 0.13}] [expr {$y_pc + 2.32}] [expr {$x + 0.13}] [expr {$y_pc + 2.8}]
+        v1 $x $p_gate h v
+        rect m2 [expr {$x - 0.13}] $p_gate [expr {$x + 0.13}] [expr {$p_gate + 0.48}]
     } else {
         v1 [expr {$x + $drain * 0.22}] [expr {$y_tail - 0.6}] v h
     }
@@ -890,64 +806,74 @@ foreach x {46.0 47.05 48.1 49.15 50.2 51.25} role {d a b b a d} drain {0 1 -1 1 
 rect m2 [expr {$x_outn - 0.19}] [expr {$y_tail + 0.47}] 50.55 [expr {$y_tail + 0.73}]
 rect m2 46.7 [expr {$y_tail - 0.13}] 52.4 [expr {$y_tail + 0.13}]
 rect m2 [expr {$x_outn - 0.19}] [expr {$y_tail - 0.73}] 50.55 [expr {$y_tail - 0.47}]
-rect m1 47.955 [expr {$y_pc + 2.205}] 49.295 [expr {$y_pc + 2.435}]
-v1 48.625 [expr {$y_pc + 2.32}] h v
-rect m2 48.495 [expr {$y_tail + 0.6}] 48.755 [expr {$y_pc + 2.32}]
-rect m2 [expr {$x_outn - 0.19}] [expr {$y_pc + 2.66}] 50.38 [expr {$y_pc + 2.94}]
+rect m1 47.955 [expr {$p_gate - 0.115}] 49.295 [expr {$p_gate + 0.115}]
+v1 48.625 $p_gate h v
+rect m2 48.495 [expr {$y_tail + 0.6}] 48.755 $p_gate
+rect m2 [expr {$x_outn - 0.19}] [expr {$p_gate + 0.34}] 50.38 [expr {$p_gate + 0.62}]
 v2 $x_outp [expr {$y_tail + 0.6}] h
 v2 $x_outn [expr {$y_tail - 0.6}] h
-v2 $x_outn [expr {$y_pc + 2.8}] h
+v2 $x_outn [expr {$p_gate + 0.48}] h
+
+# place the latch tail
 set x_t2 52.5
-place pT2 $x_t2 $y_pc
-v1 [expr {$x_t2 - 0.235}] $y_tail v h
-rect m1 [expr {$x_t2 + 0.12}] [expr {$y_p - 1.75}] [expr {$x_t2 + 0.35}] [expr {$y_p - 1.3}]
-v1 $x_t2 [expr {$y_p + 3.02}] h h
-rect m2 $x_t2 [expr {$y_p + 2.88}] [expr {$x_inv + 0.37}] [expr {$y_p + 3.16}]
-place pS $x_inv $y_p
-rect m1 [expr {$x_inv - 0.36}] [expr {$y_p - 1.75}] [expr {$x_inv - 0.13}] [expr {$y_p - 1.0}]
-rect m1 [expr {$x_strobe - 0.15}] [expr {$y_p + 1.205}] [expr {$x_inv + 0.145}] [expr {$y_p + 1.435}]
-v1 $x_strobe [expr {$y_p + 1.32}] h
-v2 $x_strobe [expr {$y_p + 1.32}] h
-v1 [expr {$x_inv + 0.245}] $y_p
-rect m2 [expr {$x_inv + 0.09}] $y_n [expr {$x_inv + 0.37}] [expr {$y_p + 3.16}]
-core_rail vdd [expr {$y_p - 1.75}] 45.3 45.5 62.2
+set y_t2 [expr {$p_top - [lindex $latch_tail 0] / 2.0}]
+set t2_strip [expr {[lindex $latch_tail 1] / 2.0 + 0.145}]
+place $pT2 $x_t2 $y_t2
+v1 [expr {$x_t2 - $t2_strip}] $y_tail v h
+rect m1 [expr {$x_t2 + $t2_strip - 0.115}] $p_rail [expr {$x_t2 + $t2_strip + 0.115}] [expr {$y_t2 - [lindex $latch_tail 0] / 2.0}]
+v1 $x_t2 $p_gate h h
+rect m2 $x_t2 [expr {$p_gate - 0.14}] [expr {$x_inv + 0.37}] [expr {$p_gate + 0.14}]
+
+# place the strobe inverter's PMOS by its drain, bottom 0.75 um above the rail
+set strobe_p_half [expr {[lindex $strobe_pmos 0] / 2.0}]
+set y_sp [expr {$p_rail + 0.75 + $strobe_p_half}]
+set strobe_p_gate [expr {$y_sp + $strobe_p_half + 0.32}]
+set sp_strip [expr {[lindex $strobe_pmos 1] / 2.0 + 0.145}]
+set x_sp [expr {$x_inv + 0.245 - $sp_strip}]
+place $pS $x_sp $y_sp
+rect m1 [expr {$x_sp - $sp_strip - 0.115}] $p_rail [expr {$x_sp - $sp_strip + 0.115}] [expr {$y_sp - $strobe_p_half}]
+rect m1 [expr {min($x_strobe - 0.15, $x_sp - 0.145)}] [expr {$strobe_p_gate - 0.115}] [expr {max($x_strobe + 0.15, $x_sp + 0.145)}] [expr {$strobe_p_gate + 0.115}]
+v1 $x_strobe $strobe_p_gate h
+v2 $x_strobe $strobe_p_gate h
+v1 [expr {$x_inv + 0.245}] $y_sp
+rect m2 [expr {$x_inv + 0.09}] $y_n [expr {$x_inv + 0.37}] [expr {$p_gate + 0.14}]
+core_rail vdd $p_rail $core_left_edge 45.64 62.2
 
 # label the vertical nets of the core
 pin fp m3 [expr {$x_fp - 0.15}] [expr {[lindex $cap_y 2] - 0.25}] [expr {$x_fp + 0.15}] [expr {$y_fp + 0.14}]
 pin fn m3 [expr {$x_fn - 0.15}] [expr {[lindex $cap_y 2] - 0.25}] [expr {$x_fn + 0.15}] [expr {$y_fp + 0.14}]
-pin strobe m3 [expr {$x_strobe - 0.15}] [expr {$y_in + 1.775}] [expr {$x_strobe + 0.15}] [expr {$y_p + 1.32}]
+pin strobe m3 [expr {$x_strobe - 0.15}] $tail_gate [expr {$x_strobe + 0.15}] $strobe_p_gate
 
 # place the SR latch and output driver in twelve columns, PMOS above NMOS,
 # joined through a channel of four metal2 tracks
-set yL_vss 9.55
-set yL_npad 12.275
-set yL_track {12.825 13.325 13.825 14.325}
-set yL_ppad 14.875
-set yL_vdd 19.65
-rect nwell 48.3 13.6 62.8 20.1
+rect nwell 48.3 [expr {$yL_ppad - 1.275}] 62.8 [expr {$yL_vdd + 0.45}]
 core_rail vss $yL_vss 46.3 46.5 62.6
 core_rail vdd $yL_vdd 48.0 48.5 62.4
 
-# Key of PMOS, key of NMOS, width of each, kind, gate track, output track.
-# Tracks 2 and 3 carry outp and outn, with reset_b below outp and set_b above
-# outn, so that each output lies next to the other side's inverted input.
-set columns {
-    {gp084 0.84 gn042 0.42 single 2 4}
-    {gp084 0.84 gn042 0.42 single 3 1}
-    {gp126 1.26 gn042 0.42 first 3 0}
-    {gp126 1.26 gn042 0.42 second 4 3}
-    {gp126 1.26 gn042 0.42 first 2 0}
-    {gp126 1.26 gn042 0.42 second 1 2}
-    {gp126 1.26 gn042 0.42 first 3 0}
-    {gp126 1.26 gn042 0.42 second 3 1}
-    {gp126 1.26 gn042 0.42 first 2 0}
-    {gp126 1.26 gn042 0.42 second 1 3}
-    {gp100 1.0 gn050 0.5 single 3 1}
-    {gp400 4.0 gn200 2.0 single 1 0}
-}
+# PMOS size, NMOS size, kind, gate track, output track. Tracks 2 and 3 carry
+# outp and outn, with reset_b below outp and set_b above outn, so that each
+# output lies next to the other side's inverted input.
+set columns [list \
+    [list $sr_inverter_p $sr_inverter_n single 2 4] \
+    [list $sr_inverter_p $sr_inverter_n single 3 1] \
+    [list $sr_nor_p $sr_nor_n first 3 0] \
+    [list $sr_nor_p $sr_nor_n second 4 3] \
+    [list $sr_nor_p $sr_nor_n first 2 0] \
+    [list $sr_nor_p $sr_nor_n second 1 2] \
+    [list $sr_nor_p $sr_nor_n first 3 0] \
+    [list $sr_nor_p $sr_nor_n second 3 1] \
+    [list $sr_nor_p $sr_nor_n first 2 0] \
+    [list $sr_nor_p $sr_nor_n second 1 3] \
+    [list $sr_driver1_p $sr_driver1_n single 3 1] \
+    [list $sr_driver2_p $sr_driver2_n single 1 0] \
+]
 set k 0
 foreach col $columns {
-    lassign $col pkey pw nkey nw kind gate_track out_track
+    lassign $col psize nsize kind gate_track out_track
+    set pw [lindex $psize 0]
+    set nw [lindex $nsize 0]
+    set pkey [core_device p {*}$psize bottom]
+    set nkey [core_device n {*}$nsize top]
     set x [expr {48.9 + 1.2 * $k}]
     set lx($k) $x
     set yp [expr {$yL_ppad + 0.32 + $pw / 2}]
@@ -997,43 +923,54 @@ pin outp m3 [expr {$x_outp - 0.15}] $y_outp [expr {$x_outp + 0.15}] [lindex $yL_
 pin outn m3 [expr {$x_outn - 0.15}] $y_outn [expr {$x_outn + 0.15}] [lindex $yL_track 2]
 pin d m3 [expr {$out_x - 0.2}] [expr {$yL_npad - 1.3}] [expr {$out_x + 0.195}] [expr {$yL_ppad + 1.0}]
 
-# link the core to the array: power along the top and bottom edges, and the
+# link the core to the array: supplies along the top edge, and the
 # top-plate risers down to the input pair's gate bars
-set gate_a_y [expr {$y_in + 2.875 + $shift_y}]
-set gate_b_y [expr {$y_in + 2.275 + $shift_y}]
-set y_in_global [expr {$y_in + $shift_y}]
-set core_left [expr {45.3 + $shift_x}]
+set gate_a_y [expr {$in_gate + 0.6 + $shift_y}]
+set gate_b_y [expr {$in_gate + $shift_y}]
+set in_rail_global [expr {$in_rail + $shift_y}]
+set core_left [expr {$core_left_edge + $shift_x}]
 set core_vss [expr {$core_vss + $shift_x}]
-set core_vdd [expr {$core_vdd + $shift_x}]
+set sr_rail_left [expr {48.0 + $shift_x}]
 set shift_x 0.0
 set shift_y 0.0
 
-rect m2 [expr {$vss_strap - 0.5}] $side_top [expr {$vss_strap + 0.5}] 24.9
-rect m2 [expr {$vdd_strap - 0.5}] -48.6 [expr {$vdd_strap + 0.5}] $spine_low
-rect m3 [expr {$vss_strap - 0.5}] 24.3 [expr {$core_vss + 0.5}] 24.9
-foreach x [list $vss_strap $core_vss] {v2 $x 24.6}
-rect m1 [expr {$vdd_strap - 0.5}] -48.6 [expr {$core_vdd + 0.5}] -48.0
-foreach x [list $vdd_strap $core_vdd] {
-    foreach dx {-0.3 0.3} {v1 [expr {$x + $dx}] -48.3 h}
-}
+# The PMOS row's vdd rail runs on into the SR latch's, and a vss line on
+# metal3 lies over it from strap to strap.
+rect m1 $well_right [expr {$rail_vdd - 0.25}] [expr {$sr_rail_left + 0.5}] [expr {$rail_vdd + 0.25}]
+rect m3 [expr {$vss_strap - 0.5}] [expr {$rail_vdd - 0.25}] [expr {$core_vss + 0.5}] [expr {$rail_vdd + 0.25}]
+foreach x [list $vss_strap $core_vss] {v2 $x $rail_vdd}
 
+# Both risers span the same height, from their switch down past the lowest
+# line of either plate, so both plates see the same metal.
+set riser_low [expr {-4.5 * $PY - 0.25}]
 foreach side {p n} y [list $gate_b_y $gate_a_y] {
-    rect m3 [expr {$riser_x($side) - 0.25}] [expr {$y - 0.25}] [expr {$riser_x($side) + 0.25}] [expr {$yA + 0.7}]
+    rect m3 [expr {$riser_x($side) - 0.25}] $riser_low [expr {$riser_x($side) + 0.25}] [expr {$riser_top + 0.19}]
     v2 $riser_x($side) $y h
-    pin top_$side m3 [expr {$riser_x($side) - 0.25}] 0.0 [expr {$riser_x($side) + 0.25}] 2.0
+    pin top_$side m3 [expr {$riser_x($side) - 0.25}] -1.0 [expr {$riser_x($side) + 0.25}] 1.0
 }
 
 # Shield the risers on both sides with vss lines, which set their neighbours
-# alike, up to the switch rows and down to the vss rail of the input row.
-set shield_top $yB
-set shield_low [expr {$y_in_global - 2.95}]
+# alike, tied below the risers' ends to the input row's vss rail.
+set shield_low [expr {$riser_low - 0.6}]
 set x1 [expr {$riser_x(p) - 0.7}]
 set x2 [expr {$riser_x(n) + 0.7}]
-rect m1 [expr {$x1 - 0.2}] [expr {$shield_low - 0.25}] $core_left [expr {$shield_low + 0.25}]
-foreach x [list $x1 [expr {($riser_x(p) + $riser_x(n)) / 2.0}] $x2] {
-    rect m3 [expr {$x - 0.15}] $shield_low [expr {$x + 0.15}] $shield_top
-    v1 $x $shield_low h
-    v2 $x $shield_low
+rect m1 [expr {$x1 - 0.2}] [expr {$shield_low - 0.25}] [expr {$core_left + 0.3}] [expr {$shield_low + 0.25}]
+rect m1 $core_left [expr {$shield_low - 0.25}] [expr {$core_left + 0.3}] $in_rail_global
+
+# The outer vias sit 0.04 um inward, so that their pads keep 0.4 um from the
+# wide bottom plates of the dummy column.
+foreach x [list $x1 [expr {($riser_x(p) + $riser_x(n)) / 2.0}] $x2] dx {0.04 0 -0.04} {
+    rect m3 [expr {$x - 0.15}] [expr {$shield_low - 0.2}] [expr {$x + 0.15}] [expr {$riser_top + 0.19}]
+    v1 [expr {$x + $dx}] $shield_low h
+    v2 [expr {$x + $dx}] $shield_low
+}
+
+# The outer lines go on past the switches to the vss rail above them, so
+# that the outn vertical of the latch keeps a vss line beside it.
+foreach x [list $x1 $x2] {
+    rect m3 [expr {$x - 0.15}] $riser_top [expr {$x + 0.15}] [expr {$rail_vss + 0.19}]
+    v1 $x $rail_vss h
+    v2 $x $rail_vss
 }
 
 # ---------------------------------------------------------------------------

@@ -10,7 +10,6 @@ PNG = "doc/flash_comparator.png"
 
 # layer, datatype, fill colour, stipple (0 solid, 1 hollow, others hatched)
 LAYERS = [
-    (64, 18, 0xd8d8d8, 1),   # deep n-well
     (64, 20, 0xb0d0ff, 2),   # n-well
     (65, 20, 0x40a040, 0),   # diffusion
     (65, 44, 0x90d090, 0),   # tap
