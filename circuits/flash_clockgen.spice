@@ -26,8 +26,8 @@ XMPB y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.2 nf=1 ad={0.29*wp} as={0.29
 .subckt flash_clockgen clk p1 p1e p2 p2b strobe vdd vss
 
 * p1e: two stages from the pad, so the gt bootstrap lets the top plates float first
-Xnand1e clk p2gone p1e_b vdd vss flash_clockgen_nand wn=2 wp=1.5
-Xdrv1e p1e_b p1e vdd vss flash_clockgen_inv wn=2 wp=4              $ one bootstrap input and wire, 35 fF, in under 0.15 ns
+Xnand1e clk p2gone p1e_b vdd vss flash_clockgen_nand wn=3 wp=2
+Xdrv1e p1e_b p1e vdd vss flash_clockgen_inv wn=3 wp=6              $ one bootstrap input and wire, 40 fF, in about 0.15 ns at ss_hot
 
 * p1: a delayed copy of p1e, so the bottom plates let go after the top plates float
 Xdly1_a clk clk_d1 vdd vss flash_clockgen_inv lengthn=0.5 lengthp=0.5     $ long l sets the gt to gp gap

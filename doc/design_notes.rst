@@ -136,6 +136,29 @@ KLU pivot threshold
    against 9,787 and 40.3 s, and find the same brackets (one sample at tt, by hand).
    The whole-circuit sine took 380 s of CPU at tt with either threshold.
 
+Relative includes while working by hand
+   ngspice looks for a relative ``.include`` in the working folder before the folder
+   of the file that names it. A copy of ``flash_array.spice`` with narrower reference
+   switches, left in a scratch folder, replaced the project's array inside every deck
+   run there, because ``flash_comparator.spice`` includes its parts by relative name.
+   Scratch copies now go in folders of their own, and decks name them by full path.
+
+The line name gt
+   The control language reads ``gt`` as the operator "greater than", so ``v(gt)`` in
+   a ``.control`` block is a syntax error and every measure built on it failed. The
+   block benches name the top-plate line ``gtop``; the whole circuit keeps ``gt``,
+   which the benches reach as ``xflash.gt``.
+
+Boost capacitors after the supply ramp
+   The searches of the six-channel fixture read the first conversion after the supply
+   ramp. With clk high from power-up, the boost capacitors had never been charged, so
+   the lines stayed near 0.4 V through the first sampling phase, the top plates never
+   reached vcm, and every search ran to its window's edge (delay bench at tt: 50 ns in
+   six channels). The six-channel fixture and the comparator bench now run the clock
+   through the supply ramp, low until 150 ns, so the capacitors charge before the first
+   sampling phase. The whole-circuit fixture keeps clk high from power-up and shows the
+   start-up: its benches discard their first conversion.
+
 Post scripts and the package
    The first sine post failed with ``ModuleNotFoundError`` because signoff starts
    posts from the project root with the script's own folder on the path. The
@@ -275,6 +298,58 @@ Reference PMOS against strobe
    is 5.08 ns at ss_hot, the core with its 6 µm latch PMOS takes 1.80 ns there, and
    strobe follows the settled top plates by at least 0.11 ns at every block corner
    (``signoff run -j 4 signoff/blocks.toml``).
+
+Bootstrapped switches in place of the switched wells
+   The entries above describe the first release's array. The revision samples through
+   single NMOS switches with their bodies at vss, whose gates are three shared lines
+   (gp, gn and gt) that bootstraps hold at their sources plus about 0.85 vdd, and the
+   switched wells and the input and top-plate PMOS are gone. The input switches went
+   from 1 µm to 0.6 µm to lighten gp and gn, which took the lines' share of the supply
+   power from 15.0 µW to 13.4 µW (sine at tt, schematic, with a meter on each part's
+   supply) and moved the lag of the sampled charge from 0.09 ns to 0.14 ns at ss_cold
+   and 0.18 ns at ss_hot (array bench by hand).
+
+Bootstrap turn-on and turn-off
+   The first bootstrap released its bottom plate (base) as the line started to charge
+   from the boost capacitor. The line drew its charge through the capacitor faster than
+   the source switch could follow, base swung 0.6 V below vss, and the top switch's gate,
+   tied to base, took the pull-up PMOS to 2.48 V from drain to source at ff_cold_slowrc.
+   At turn-off the line pull-down drained the capacitor through the 4 µm top switch,
+   and its cascode saw 1.97 V. Base is now held at vss by a NAND of on and mid, the
+   line as the cascode passes it, so base lets go only once the line is up. The top
+   switch is 1 µm wide, so the line rises over about 1 ns and lets go of the capacitor
+   at turn-off, and the cascode is 8 µm against the 4 µm device below it, so its source
+   stays up while the line falls from 2.8 V. The largest device voltage is then 1.97 V
+   at ff_cold_slowrc and at most 1.95 V at the other block corners
+   (``benches/blocks/bootstrap.sp``). Forty variants of the first cell, and a delayed
+   release from an inverter chain, had missed it: small inverters overshoot their rails
+   by 0.1 to 0.17 V at ff, 1.89 V, which leaves 90 mV for any other swing.
+
+Boost capacitor's well at turn-on
+   While base is held, the capacitor shares its charge with the line and boost dips
+   about 0.25 V under vdd, so the charging PMOS, whose well is boost, has its vdd-side
+   junction 0.25 V forward biased for a few hundred picoseconds (``forward_v`` of the
+   bootstrap bench, 0.24 to 0.28 V at the block corners). At 0.25 V such a junction
+   passes picoamperes. Every other junction in the cell and on the lines stays under
+   0.1 V of forward bias.
+
+Gate-to-body voltage on the way to threshold
+   A switch with its body at vss and 1.2 V on its source has its gate at about 2 V when
+   its channel forms. Counting a channel only past the model's threshold, the first
+   bootstrap bench read 2.03 to 2.18 V of |Vgb| without a channel at most block corners
+   for any bootstrap, and with the channel counted from 0.2 V under threshold still
+   2.00 V at fs_lowv and -20 C. In weak inversion the surface already sits near the
+   source's potential and the oxide carries under 1 V, so the bench counts a channel
+   from 0.3 V under the model's threshold, where the same switch reads 1.90 V.
+
+Strobe delay for the bootstrapped array
+   With the lighter lines p2 rises about 1 ns after clk at ss_hot, where the first
+   release needed 2 ns, so clk to strobe fell from 5.08 ns to 2.93 ns with the first
+   release's strobe chain shortened to three stages. The top plates then settled
+   0.20 ns after strobe at ff_cold_slowrc (``benches/blocks/settling.sp``). Three
+   stages at l = 1.1 µm gave 0.10 ns of slack there and 3.72 ns from clk to strobe at
+   ss_hot, l = 1.15 µm gave 0.18 ns and 3.74 ns, and l = 1.2 µm gave 0.27 ns but
+   4.21 ns, a jump whose cause was not found. The chain has l = 1.15 µm.
 
 SR latch against the common-mode rise
    A high-trip inverter cannot put its trip point above about 0.85 V at 1.71 V, and
