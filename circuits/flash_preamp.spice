@@ -18,7 +18,8 @@ XMprep fp strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 XMpren fn strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * integrate on fp and fn
-* 20 fF each: stretches the integration to about 0.5 ns, which keeps the noise estimate near 1 mV
+* 20 fF each: stretches the integration to about 0.75 ns, which keeps the noise estimate
+* near 1 mV. Twice the capacitance takes 0.1 mV off and adds 2 uW to each comparator at tt.
 XCfp fp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * matched to XCfp
 XCfn fn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3

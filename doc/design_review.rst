@@ -274,3 +274,100 @@ tried the README's commands on a fresh clone.
        so the model bench, whose row stands late in the specification's list,
        still starts after the sigma samples.
      - CI time, recorded in ``doc/design_notes.rst`` (CPU time).
+
+Review of the first release and of the bootstrapped revision
+------------------------------------------------------------
+
+The first release was read as at a design review, with a clean-clone CI run and a
+copy of the sine bench with a meter on each clock driver. The plan of the revision,
+bootstrapped NMOS sampling switches, then went to one more reader with the
+specification, the plan and the first release's netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The power row held by 0.8 %: 148.8 µW against 150 µW at tt, of which the six
+       switch gate lines took 69.2 µW, with the clock generator and the buses
+       still to be drawn.
+     - serious
+     - Bootstrapped NMOS sampling switches on three shared lines, an l = 0.15 µm
+       reference PMOS, and a later latch enable in the comparator core.
+     - sine at three corners (``power``, ``power_stretch``); the split by part,
+       measured on a metered copy, in the README.
+   * - 30
+     - The decision time held by 0.48 ns: 7.52 ns against 8 ns, with 5.08 ns of
+       it from clk to strobe at ss_hot.
+     - serious
+     - Lighter gate lines and the l = 0.15 µm reference PMOS, so p2 rises about
+       1 ns sooner; the strobe chain is set by the top plates' settling at
+       ff_cold_slowrc, and clk to strobe is held to 4.5 ns.
+     - ``delay`` and ``delay_slow_hot``; block rows ``clk_to_strobe`` and
+       ``strobe_settled`` at the five block corners.
+   * - 31
+     - signoff reports the whole circuit as schematic, because the clock
+       generator has no layout.
+     - minor
+     - The clock generator and the bootstraps are to be drawn next, each with its
+       own configuration. They stay schematics with estimated wire loads in this
+       revision.
+     - not built yet: pending key ``layout_clockgen_bootstrap``; the
+       whole-circuit rows still read "schematic" in signoff's report.
+   * - 32
+     - Each input pin gave 0.51 pC per conversion on the sine, as much as the next
+       stage's 1 pF.
+     - minor
+     - The input charge is reported against a design target of 0.3 pC. The input
+       PMOS and the wells are gone from the pins.
+     - sine bench (``vinp_charge_pc``, ``vinn_charge_pc``); datasheet.
+   * - 33
+     - CI missed its 30-minute aim at 32.9 minutes and 203 CPU minutes.
+     - minor
+     - Fewer devices in every comparator; the CPU time of an extracted
+       conversion measured before and after.
+     - CPU time in ``doc/design_notes.rst`` and in the closing record of each
+       clean-clone run.
+   * - 34
+     - ``benches/delay.sp`` set the same four sources for each of six channels in
+       six copies of the same lines.
+     - minor
+     - A loop over the channels, in the delay deck and in the search it includes.
+     - ``benches/delay.sp``, ``benches/search.spice``.
+   * - 35
+     - A 72 µW budget could not be met: p2 and p2b alone keep about 23 µW and the
+       unchanged core about 62 µW extracted.
+     - serious
+     - Budget of 87 µW at tt, a 2.5/0.15 µm reference PMOS and the latch's crowbar
+       current cut; the 75 µW stretch row pursued with three recorded attempts.
+     - sine at three corners; the split in the README.
+   * - 36
+     - A rule on every terminal pair fails any bootstrapped switch: its gate sits
+       up to 2.7 V above its body at vss while it conducts.
+     - serious
+     - |Vgs|, |Vgd| and |Vds| held to 1.98 V at every instant, |Vgb| only while the
+       device has no channel, a channel counted from 0.3 V under the model's
+       threshold.
+     - bootstrap bench rows ``bootstrap_stress`` and ``bootstrap_stress_gb`` at
+       the five block corners.
+   * - 37
+     - More integration capacitance for the noise stretch row lengthens strobe to
+       d, and with the first release's clk to strobe the decision would pass
+       7.5 ns.
+     - serious
+     - clk to strobe shown at or under 4.5 ns at ss_hot first, then the
+       integration capacitance chosen, the trade recorded.
+     - block rows ``clk_to_strobe`` and ``core_decision``; ``delay`` and
+       ``delay_slow_hot``; the trade in ``doc/design_notes.rst``.
+   * - 38
+     - A boost capacitor of five times its line cannot reach 0.8 vdd, because the
+       part of the line that starts each phase at 0 V must also reach the source.
+     - minor
+     - The capacitor is sized from Vgs = (Cb·vdd − Cpar·vin)/(Cb + Cline), nine
+       times the gp line.
+     - bootstrap bench row ``bootstrap_lead`` at the five block corners.

@@ -470,7 +470,7 @@ set latch_pmos_w 6.0
 set latch_nmos_w 2.0
 set reset_w 6.0
 set latch_tail {4.0 0.18}
-set strobe_nmos {0.42 1.5}
+set strobe_nmos {0.42 1.2}
 set strobe_pmos {2.0 0.2}
 set sr_inverter_p {0.84 0.18}
 set sr_inverter_n {0.42 0.15}

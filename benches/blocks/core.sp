@@ -11,7 +11,7 @@ Vstrobe strobe_source 0 pulse(0 {vdd} 10n 100p 100p 44.9n 100n)
 Rstrobe strobe_source strobe 50
 
 * strobe inverter as in the comparator
-XMSn strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSn strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSp strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * differential input per cycle, changed 20 ns after strobe falls
