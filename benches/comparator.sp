@@ -28,7 +28,7 @@ Xboot_n p1 vinn gn vdd 0 flash_bootstrap
 Xboot_t p1e vcm gt vdd 0 flash_bootstrap
 XLgp vinp gp vinp 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
 XLgn vinn gn vinn 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
-XLgt vcm gt vcm 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=0 ps=0
+XLgt vcm gt vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=1 ad=8.7 as=8.7 pd=0 ps=0
 Cw_gp gp 0 30f
 Cw_gn gn 0 30f
 Cw_gt gt 0 30f

@@ -49,7 +49,7 @@ Xcboot_n cp1 cvinn cgn vdd 0 flash_bootstrap
 Xcboot_t cp1e vcm cgt vdd 0 flash_bootstrap
 XLcgp cvinp cgp cvinp 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
 XLcgn cvinn cgn cvinn 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
-XLcgt vcm cgt vcm 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=0 ps=0
+XLcgt vcm cgt vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=1 ad=8.7 as=8.7 pd=0 ps=0
 Xconvert cvinp cvinn vrefp vrefn vcm cgp cgn cgt cp2 cp2b cstrobe dconvert vdd 0 flash_channel_p75
 Cdconvert dconvert 0 50f
 

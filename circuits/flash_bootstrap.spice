@@ -31,7 +31,8 @@ XMbase base hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16
 * 1 um top switch: the line rises over about 1 ns, slowly enough for base to be held, and
 * at turn-off it lets the line go before the capacitor loses much charge through it
 XMtop gate pgate boost boost sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsource base gate source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2 um: base follows the source within the sampling phase, with little gate on the line
+XMsource base gate source vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the top switch's gate goes to base, so no device sees more than about the supply
 XMpdown pgate on base vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpup pgate on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -126,9 +126,9 @@ snap internal
 # away from its riser.
 puts "layout: devices"
 set input_w 0.6
-set reference_n_w 1.0
-set reference_p_w 2.5
-set top_switch_w 4.0
+set reference_n_w 0.6
+set reference_p_w 1.5
+set top_switch_w 3.0
 mkdev nI sky130_fd_pr__nfet_01v8 w $input_w l 0.15 nf 1 guard 0 topc 0
 mkdev nR sky130_fd_pr__nfet_01v8 w $reference_n_w l 0.15 nf 1 guard 0 topc 0
 mkdev pR sky130_fd_pr__pfet_01v8 w $reference_p_w l 0.15 nf 1 guard 0 topc 0

@@ -38,12 +38,12 @@ Xboot_t p1e vcm gtop vdd 0 flash_bootstrap
 * load the lines with the gates of the other five channels and their wire
 XLgp vinp_array gp vinp_array 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
 XLgn vinn_array gn vinn_array 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
-XLgt vcm gtop vcm 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=0 ps=0
+XLgt vcm gtop vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=1 ad=8.7 as=8.7 pd=0 ps=0
 Cw_gp gp 0 30f
 Cw_gn gn 0 30f
 Cw_gt gtop 0 30f
-XLp2n 0 p2 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
-XLp2bp vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
+XLp2n 0 p2 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
+XLp2bp vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
 XLsn 0 strobe 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
 XLsp vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
 XLspre vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0

@@ -29,8 +29,8 @@ Xclockgen clk p1 p1e p2 p2b strobe vdd 0 flash_clockgen
 
 * load p2 and p2b with the reference switches of the other five channels, and strobe
 * with the gates of all six
-XLp2n 0 p2 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=80 ad=0 as=0 pd=0 ps=0
-XLp2bp vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=80 ad=0 as=0 pd=0 ps=0
+XLp2n 0 p2 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=80 ad=0 as=0 pd=0 ps=0
+XLp2bp vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=80 ad=0 as=0 pd=0 ps=0
 XLsn 0 strobe 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
 XLsp vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
 XLspre vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
@@ -55,7 +55,7 @@ Xwires xarray.bot_p0 xarray.bot_p1 xarray.bot_p2 xarray.bot_p3 xarray.bot_p4 xar
 * Their channels sit on the input or vcm, where the other arrays' plates are while they track.
 XLgp vinp gp vinp 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=40 ad=6.96 as=6.96 pd=71.2 ps=71.2
 XLgn vinn gn vinn 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=40 ad=6.96 as=6.96 pd=71.2 ps=71.2
-XLgt vcm gtop vcm 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+XLgt vcm gtop vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
 Cw_gp gp 0 30f
 Cw_gn gn 0 30f
 Cw_gt gtop 0 30f

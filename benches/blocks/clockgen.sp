@@ -23,14 +23,14 @@ Xboot_n p1 vinn gn vdd 0 flash_bootstrap
 Xboot_t p1e vcm gtop vdd 0 flash_bootstrap
 XLgp vinp gp vinp 0 sky130_fd_pr__nfet_01v8 w=28.8 l=0.15 nf=1 ad=8.35 as=8.35 pd=0 ps=0
 XLgn vinn gn vinn 0 sky130_fd_pr__nfet_01v8 w=28.8 l=0.15 nf=1 ad=8.35 as=8.35 pd=0 ps=0
-XLgt vcm gtop vcm 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=1 ad=13.9 as=13.9 pd=0 ps=0
+XLgt vcm gtop vcm 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=1 ad=10.4 as=10.4 pd=0 ps=0
 Cw_gp gp 0 30f
 Cw_gn gn 0 30f
 Cw_gt gtop 0 30f
 
 * gate loads of six channels on the logic lines
-XLp2n 0 p2 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
-XLp2bp vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
+XLp2n 0 p2 0 0 sky130_fd_pr__nfet_01v8 w=57.6 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
+XLp2bp vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
 XLsn 0 strobe 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
 XLsp vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=1 ad=0 as=0 pd=0 ps=0
 XLspre vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
