@@ -182,7 +182,7 @@ def sine_codes(runs, values, values_path, out):
         axis.axhline(threshold, color="0.6", linewidth=0.6, linestyle=":")
     axis.plot(instants * 1e6, (codes - 3) * 150.0, "_", color="C1", markersize=9, markeredgewidth=2.5,
               label="stage code (right axis)")
-    axis.plot(instants * 1e6, sampled * 1e3, ".", color="C0", markersize=6, label="input when p1e falls")
+    axis.plot(instants * 1e6, sampled * 1e3, ".", color="C0", markersize=6, label="input when gt falls")
     wrong = codes != ideal
     if wrong.any():
         axis.plot(instants[wrong] * 1e6, (codes[wrong] - 3) * 150.0, "x", color="C3", markersize=8,
