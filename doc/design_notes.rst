@@ -351,6 +351,38 @@ Strobe delay for the bootstrapped array
    ss_hot, l = 1.15 µm gave 0.18 ns and 3.74 ns, and l = 1.2 µm gave 0.27 ns but
    4.21 ns, a jump whose cause was not found. The chain has l = 1.15 µm.
 
+Latch enable from the strobe inverter
+   In the first release the latch's tail turned on one fast inverter after strobe,
+   while fp and fn were still high, so current ran from the tail through the
+   cross-coupled PMOS into the reset NMOS until fp and fn fell: 2.73 µW of the latch's
+   3.89 µW in each comparator (sine at tt, schematic, a meter on each part's supply and
+   on the reset devices' sources). The strobe inverter's NMOS is now 0.42/1.2 µm, so
+   strobe_b falls over about 0.5 ns and the tail turns on as fp and fn near the reset
+   devices' threshold. The crowbar fell to 0.81 µW and the six comparators from
+   47.6 µW to 36.1 µW, and strobe to q at ss_hot grew from 1.80 ns to 1.84 ns
+   (``benches/blocks/core.sp``). The length has a ceiling: the later the latch wakes,
+   the less the preamp's gain divides the latch's own offset. For 10 mV in series with
+   one latch PMOS the core's threshold moved by 1.9 mV at sf_lowv and 85 C with l = 1.2
+   µm, 2.6 mV with 1.5 µm and 11.9 mV with 2 µm, and from 2.25 µm the core decided
+   wrongly there; at l = 3 µm it never decided at tt.
+
+Dynamic-bias preamp tail
+   A 400 fF MIM unit in series with the preamp's tail, reset on strobe_b, ends the
+   integration by itself and took 41 % off the preamp's supply current. But fp and fn
+   then stopped at 0.8 to 0.9 V, above the reset NMOS's threshold, so the latch's
+   reset devices stayed on and drew 5.4 µW a comparator, and strobe to q took 3.73 ns at
+   ss_hot against its 2.5 ns budget (4.71 ns at tt). With 100 fF or 200 fF nothing
+   decided. Such a tail does not suit a latch whose reset devices follow fp and fn.
+
+Reference switches against the settled top plates
+   The reference switches were trimmed for supply power. At 0.42 µm the reference NMOS
+   let the top plates settle 0.81 ns after strobe at fs_lowv and -20 C, so it stays at
+   0.6 µm. The reference PMOS went from 2.5 µm to 1.5 µm, which took strobe's lead over
+   the settled top plates at ff_cold_slowrc from 0.33 ns to 0.11 ns
+   (``benches/blocks/settling.sp`` by hand, with the wire loads of the redrawn
+   comparator: 7 fF on each bottom plate and 25 fF on each top plate, where the first
+   release had 11 fF and 36 fF).
+
 SR latch against the common-mode rise
    A high-trip inverter cannot put its trip point above about 0.85 V at 1.71 V, and
    at 0.1 mV overdrive outp and outn rise together to 0.76 V. The first SR latch took
