@@ -36,7 +36,7 @@ typical: extraction
 	$(SIGNOFF) sim $(CONFIG) idle --corner tt
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 
-# whole-circuit thresholds at the typical corner, about 9 minutes on an idle machine
+# whole-circuit thresholds at the typical corner, about 3 minutes on an idle machine
 ramp: extraction
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
 

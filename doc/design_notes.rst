@@ -383,6 +383,68 @@ Reference switches against the settled top plates
    comparator: 7 fF on each bottom plate and 25 fF on each top plate, where the first
    release had 11 fF and 36 fF).
 
+Supply power of the revision
+   The budget of the revision was 87 µW at tt: 12 µW for the boosted lines, 15 µW for
+   p2 and p2b, 10 µW for strobe and the clock logic, and 50 µW for the six comparators.
+   The first whole circuit with bootstraps read 83.6 µW on the schematic, and 91.4 µW
+   with the first redrawn comparator, whose p2 and p2b carry 19 fF of wire each in
+   every channel, and its strobe inverter at l = 1.5 µm (sine at tt by hand on the
+   extracted comparator, with a meter on each part's supply). The bootstrap that keeps
+   every device under 1.98 V took it to 94.5 µW, with the strobe inverter at
+   l = 1.2 µm, the reference switches at 0.6/2.0 µm to 92.4 µW, and a 1.5 µm reference
+   PMOS, 3 µm top-plate switches and a 2 µm bootstrap source switch to 89.6 µW, which the
+   clean-clone CI run of 0be6277 gives too. The budget is missed by 2.6 µW, because
+   each boosted line is refilled from vdd with its charge at its source plus its
+   lead, 2.1 V to 2.8 V, where the budget took vdd: the three lines and their
+   bootstraps take 16.1 µW. p2 and p2b take 16.9 µW, the strobe drivers and the clock
+   logic 12.7 µW, and the six comparators 43.9 µW (README, Supply power by part).
+
+   Three cuts of the comparator core were tried for the 75 µW stretch row, each on the
+   schematic at tt with the first drawn comparator's sizes elsewhere: a strobe
+   inverter NMOS of l = 1.5 µm (70.3 µW on the schematic against 71.4 µW with the kept
+   l = 1.2 µm), l = 2 µm (68.9 µW, every row met, but the latch's own offset then
+   reaches the input almost undivided at sf_lowv and 85 C and l = 2.25 µm already
+   decides wrongly there), and a dynamic-bias preamp tail (86.0 µW, and strobe to q of
+   3.73 ns at ss_hot; Dynamic-bias preamp tail). The best of them would save about
+   3.7 µW extracted, which leaves the stretch row some 11 µW away. What limits it is
+   the 45.7 µW outside the comparators: the lines' charge at their sources plus the
+   lead, the reference switches' gates with the drawn p2 and p2b wire, and the clock
+   logic, whose estimated wire loads (25 fF a logic line, 30 fF a boosted line) stand
+   for the clock generator and buses that are not drawn yet.
+
+Noise against decision time
+   clk to strobe came to 3.90 ns at ss_hot first (``signoff/blocks.toml``), under the
+   4.5 ns that the row now holds. The preamp's integration capacitance was then tried
+   at one, 1.42 and two times its 19.8 fF (MIM units of 3, 3.6 and 4.3 µm, on the
+   schematic channel at tt, with the noise bench at 27 C and 85 C, the core bench at
+   ss_hot and the delay bench at ss_cold):
+
+   ============  ===============  ================  ==============  ==================  ===========
+   Capacitance   Noise (mV)       kT/C (mV)         Strobe to q,    Decision, ss_cold,  Six
+                 27 C / 85 C      27 C / 85 C       ss_hot (ns)     -20 C / 85 C (ns)   comparators
+   ============  ===============  ================  ==============  ==================  ===========
+   19.8 fF       0.871 / 0.931    0.484 / 0.537     1.84            5.80 / 5.92         35.7 µW
+   28.1 fF       0.815 / 0.877    0.482 / 0.536     1.95            6.01 / 6.11         40.8 µW
+   39.6 fF       0.764 / 0.821    0.483 / 0.535     2.10            6.31 / 6.37         48.3 µW
+   ============  ===============  ================  ==============  ==================  ===========
+
+   The noise falls more slowly than the capacitance rises, because fp and fn carry
+   about 21 fF of wire and gates besides it. Every size keeps the decision time under
+   7.5 ns, but none reaches 0.8 mV at 85 C on the schematic channel, and twice the
+   capacitance costs 12.6 µW, which would put the whole circuit near 102 µW. The
+   capacitance stays at 19.8 fF. On the extracted comparator the noise bench gives
+   0.867 mV at 27 C and 0.923 mV at 85 C, of which 0.387 mV is sampled kT/C, and the
+   decision takes 6.86 ns at ss_cold and 6.93 ns at 85 C (clean-clone CI run of
+   0be6277), against the 6.5 ns design target.
+
+Input charge
+   Each input pin gives 0.428 pC per conversion on the sine at tt (0.805 pC at the
+   peak; clean-clone CI run of 0be6277), against 0.514 pC in the first release and the
+   0.3 pC design target. Each bootstrap charges its line from its own source at the
+   start of sampling, about 100 fF through a swing of 2.1 V to 2.8 V, so roughly half
+   of that charge is the line's (an estimate from the line's capacitance, not a
+   separate run).
+
 SR latch against the common-mode rise
    A high-trip inverter cannot put its trip point above about 0.85 V at 1.71 V, and
    at 0.1 mV overdrive outp and outn rise together to 0.76 V. The first SR latch took
@@ -777,3 +839,16 @@ core run takes about 24 s, because the core holds the step under 20 ps through i
 0.1 mV decisions. ``signoff sim`` adds about 2 s of its own start-up to each. The whole
 ``signoff run signoff/blocks.toml`` makes seven runs of each bench and took 453 s of
 CPU, 243 s on two cores.
+
+The bootstrapped revision has 88 transistors in each comparator where the first
+release had 118, and no well nodes. Its whole-circuit conversion on the extracted
+comparator costs about 30 % less CPU: the ramp at tt, run by hand for both designs side
+by side on the same machine (three ngspice runs each), took 2.79 s and 3.37 s a guarded
+conversion in its downward and upward fine passes against 4.24 s and 4.77 s for the
+first release (41431b8), and 427 s against 573 s of CPU in all. Under the load of the
+clean-clone CI run of 0be6277 the same passes took 5.0 to 5.5 s a conversion. That run
+took 19.9 minutes and 126 CPU minutes, against 32.9 minutes and 203 CPU minutes for the
+first release. The resume bench costs about 11 s of CPU a corner, because its step grows
+to 1 µs through the 100 µs hold, and the bootstrap block bench about 25 s a run, because
+it holds the step under 20 ps to catch the edges' peak voltages (a 50 ps limit read the
+gate-to-body peak 70 mV low).

@@ -6,7 +6,8 @@ and the specification added one more case. Each finding below names the case tha
 failed on the plan, its severity, the fix that the design or its benches carry,
 and the test or run that covers it. A case whose part is not built yet says so and
 stands on the pending list (``signoff/pending``). The first transistor-level cut was
-then reviewed in turn, and its findings are in the second table.
+then reviewed in turn, and its findings are in the second table. The first release and
+the plan of its bootstrapped revision were reviewed last, in the third.
 
 .. list-table::
    :header-rows: 1
