@@ -33,7 +33,7 @@ Xdrv1e p1e_b p1e vdd vss flash_clockgen_inv wn=3 wp=6              $ one bootstr
 Xdly1_a clk clk_d1 vdd vss flash_clockgen_inv lengthn=0.5 lengthp=0.5     $ long l sets the gt to gp gap
 Xdly1_b clk_d1 clk_d vdd vss flash_clockgen_inv lengthn=0.5 lengthp=0.5
 Xnand1 clk_d p2gone p1_b vdd vss flash_clockgen_nand wn=1 wp=1
-Xdrv1 p1_b p1 vdd vss flash_clockgen_inv wn=1.5 wp=3               $ two bootstrap inputs and wire, 45 fF
+Xdrv1 p1_b p1 vdd vss flash_clockgen_inv wn=1.5 wp=3               $ two bootstrap inputs and wire, about 50 fF
 
 * non-overlap feedback on the logic phases
 * p1 is followed through two stages, about the bootstraps' own turn-off, so p2 rises only
@@ -51,8 +51,8 @@ Xdly2_a clkt clkt_d1 vdd vss flash_clockgen_inv
 Xdly2_b clkt_d1 clkt_d vdd vss flash_clockgen_inv
 Xnor2 clkt_d p1fb p2_int vdd vss flash_clockgen_nor wn=1 wp=4
 Xdrv2_a p2_int p2_x vdd vss flash_clockgen_inv wn=1.5 wp=3
-Xdrv2_b p2_x p2 vdd vss flash_clockgen_inv wn=5 wp=10              $ 96 reference-switch NMOS gates and wire, 200 fF
-Xdrv2b p2_int p2b vdd vss flash_clockgen_inv wn=4 wp=8             $ 96 reference-switch PMOS gates and wire, 450 fF
+Xdrv2_b p2_x p2 vdd vss flash_clockgen_inv wn=5 wp=10              $ 96 reference-switch NMOS gates and wire, about 220 fF
+Xdrv2b p2_int p2b vdd vss flash_clockgen_inv wn=4 wp=8             $ 96 reference-switch PMOS gates and wire, about 360 fF
 
 * strobe delay, for the references and top plates to settle
 Xdlys_a p2 ds1 vdd vss flash_clockgen_inv lengthn=1.15 lengthp=1.15   $ l=1.15: strobe follows the top plates settling to 0.5 mV with fast transistors and slow capacitors
