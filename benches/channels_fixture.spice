@@ -1,6 +1,7 @@
 * meldflash six channels with their own inputs
 
 .include solver.spice
+.include lines.spice
 
 * supply, references and vcm ramp up together from 0 V
 Vdd vdd 0 pwl(0 0 100n {vdd})
@@ -39,12 +40,8 @@ Cp pin_p 0 1p
 Cn pin_n 0 1p
 Vmeterp pin_p vinp 0
 Vmetern pin_n vinn 0
-Xboot_p p1 vinp gp vdd 0 flash_bootstrap
-Xboot_n p1 vinn gn vdd 0 flash_bootstrap
-XLgp vinp gp vinp 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
-XLgn vinn gn vinn 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
-Cw_gp gp 0 30f
-Cw_gn gn 0 30f
+Xline_p p1 vinp gp vdd flash_bench_line others=24
+Xline_n p1 vinn gn vdd flash_bench_line others=24
 .ends flash_bench_input
 Xin0 vinp0 vinn0 gp0 gn0 p1 vdd flash_bench_input
 Xin1 vinp1 vinn1 gp1 gn1 p1 vdd flash_bench_input

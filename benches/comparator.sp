@@ -3,6 +3,7 @@
 .include ../circuits/flash_bootstrap.spice
 .include ../circuits/flash_channels.spice
 .include guard.spice
+.include lines.spice
 
 .include solver.spice
 
@@ -23,15 +24,9 @@ Rclk clk_source clk 50
 Xclockgen clk p1 p1e p2 p2b strobe vdd 0 flash_clockgen
 
 * boosted lines, each loaded with the switches of the other five channels and its wire
-Xboot_p p1 vinp gp vdd 0 flash_bootstrap
-Xboot_n p1 vinn gn vdd 0 flash_bootstrap
-Xboot_t p1e vcm gt vdd 0 flash_bootstrap
-XLgp vinp gp vinp 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
-XLgn vinn gn vinn 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
-XLgt vcm gt vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=1 ad=8.7 as=8.7 pd=0 ps=0
-Cw_gp gp 0 30f
-Cw_gn gn 0 30f
-Cw_gt gt 0 30f
+Xline_p p1 vinp gp vdd flash_bench_line others=24
+Xline_n p1 vinn gn vdd flash_bench_line others=24
+Xline_t p1e vcm gt vdd flash_bench_line others=30
 
 * input pins from 200 ohm with 1 pF each; the sources ramp with the supply to the
 * level that the search sets by alter

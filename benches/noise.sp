@@ -3,6 +3,7 @@
 .include ../circuits/flash_bootstrap.spice
 .include ../circuits/flash_channels.spice
 .include ../circuits/flash_preamp.spice
+.include lines.spice
 
 * The figure is an estimate: ngspice devices are silent in transient, so the sampled
 * kT/C noise and the preamp's integrated noise come from .noise runs and are referred
@@ -44,12 +45,9 @@ Ccn cvinn 0 1p
 Vclk clk_source 0 pulse({vdd} 0 200n 100p 100p 49.9n 100n 2)
 Rclk clk_source clk 50
 Xclockgen clk cp1 cp1e cp2 cp2b cstrobe vdd 0 flash_clockgen
-Xcboot_p cp1 cvinp cgp vdd 0 flash_bootstrap
-Xcboot_n cp1 cvinn cgn vdd 0 flash_bootstrap
-Xcboot_t cp1e vcm cgt vdd 0 flash_bootstrap
-XLcgp cvinp cgp cvinp 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
-XLcgn cvinn cgn cvinn 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
-XLcgt vcm cgt vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=1 ad=8.7 as=8.7 pd=0 ps=0
+Xcline_p cp1 cvinp cgp vdd flash_bench_line others=24
+Xcline_n cp1 cvinn cgn vdd flash_bench_line others=24
+Xcline_t cp1e vcm cgt vdd flash_bench_line others=30
 Xconvert cvinp cvinn vrefp vrefn vcm cgp cgn cgt cp2 cp2b cstrobe dconvert vdd 0 flash_channel_p75
 Cdconvert dconvert 0 50f
 

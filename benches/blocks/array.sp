@@ -2,6 +2,7 @@
 .include ../../circuits/flash_array.spice
 .include ../../circuits/flash_preamp.spice
 .include comparator_loads.spice
+.include ../lines.spice
 
 * ramp the supply, references and vcm up together from 0 V
 Vdd vdd 0 pwl(0 0 100n {vdd})
@@ -30,18 +31,12 @@ Vclk clk_source 0 pulse({vdd} 0 200n 100p 100p 49.9n 100n 3)
 Rclk clk_source clk 50
 Xclockgen clk p1 p1e p2 p2b strobe vdd 0 flash_clockgen
 
-* boosted lines
-Xboot_p p1 vinp_array gp vdd 0 flash_bootstrap
-Xboot_n p1 vinn_array gn vdd 0 flash_bootstrap
-Xboot_t p1e vcm gtop vdd 0 flash_bootstrap
+* boosted lines, loaded with the gates of the other five channels and their wire
+Xline_p p1 vinp_array gp vdd flash_bench_line others=24
+Xline_n p1 vinn_array gn vdd flash_bench_line others=24
+Xline_t p1e vcm gtop vdd flash_bench_line others=30
 
-* load the lines with the gates of the other five channels and their wire
-XLgp vinp_array gp vinp_array 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
-XLgn vinn_array gn vinn_array 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
-XLgt vcm gtop vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=1 ad=8.7 as=8.7 pd=0 ps=0
-Cw_gp gp 0 30f
-Cw_gn gn 0 30f
-Cw_gt gtop 0 30f
+* load the other lines with the gates of the other five channels
 XLp2n 0 p2 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
 XLp2bp vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
 XLsn 0 strobe 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0

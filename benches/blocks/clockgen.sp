@@ -1,4 +1,5 @@
 * meldflash clock generator and bootstraps block bench
+.include ../lines.spice
 
 * supply ramp and master clock through 50 ohm
 Vdd vdd 0 pwl(0 0 100n {vdd})
@@ -18,15 +19,9 @@ Rcm vcm_source vcm 50
 
 * boosted lines with the gates of six channels' switches and their wire
 * The top-plate line is named gtop here, because the control language reads gt as an operator.
-Xboot_p p1 vinp gp vdd 0 flash_bootstrap
-Xboot_n p1 vinn gn vdd 0 flash_bootstrap
-Xboot_t p1e vcm gtop vdd 0 flash_bootstrap
-XLgp vinp gp vinp 0 sky130_fd_pr__nfet_01v8 w=28.8 l=0.15 nf=1 ad=8.35 as=8.35 pd=0 ps=0
-XLgn vinn gn vinn 0 sky130_fd_pr__nfet_01v8 w=28.8 l=0.15 nf=1 ad=8.35 as=8.35 pd=0 ps=0
-XLgt vcm gtop vcm 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=1 ad=10.4 as=10.4 pd=0 ps=0
-Cw_gp gp 0 30f
-Cw_gn gn 0 30f
-Cw_gt gtop 0 30f
+Xline_p p1 vinp gp vdd flash_bench_line others=28.8
+Xline_n p1 vinn gn vdd flash_bench_line others=28.8
+Xline_t p1e vcm gtop vdd flash_bench_line others=36
 
 * gate loads of six channels on the logic lines
 XLp2n 0 p2 0 0 sky130_fd_pr__nfet_01v8 w=57.6 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0

@@ -3,6 +3,7 @@
 .include comparator_loads.spice
 
 .include ../solver.spice
+.include ../lines.spice
 
 * ramp the supply, references and vcm up together from 0 V
 Vdd vdd 0 pwl(0 0 100n {vdd})
@@ -36,12 +37,8 @@ Rp source_p vinp 200
 Rn source_n vinn 200
 Cp vinp 0 1p
 Cn vinn 0 1p
-Xboot_p p1 vinp gp vdd 0 flash_bootstrap
-Xboot_n p1 vinn gn vdd 0 flash_bootstrap
-XLgp vinp gp vinp 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
-XLgn vinn gn vinn 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=0 ps=0
-Cw_gp gp 0 30f
-Cw_gn gn 0 30f
+Xline_p p1 vinp gp vdd flash_bench_line others=24
+Xline_n p1 vinn gn vdd flash_bench_line others=24
 .ends flash_threshold_input
 Xin0 vinp0 vinn0 gp0 gn0 p1 vdd flash_threshold_input level=-0.375
 Xin1 vinp1 vinn1 gp1 gn1 p1 vdd flash_threshold_input level=-0.225
