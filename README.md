@@ -231,6 +231,8 @@ Missed, and printed by every run: the stretch rows noise_stretch (0.923 mV again
 
 CI on a clean clone took 19.9 minutes and 126 CPU minutes on 0be6277, against the project's aim of 30 minutes; the first release took 32.9 minutes and 203 CPU minutes. In that run the flash configuration's spec check took 1,008 s and its fault check 168 s after it, while the block configuration took 752 s beside it. A guarded whole-circuit conversion on the extracted comparator costs about 30 % less CPU than the first release's (`doc/design_notes.rst`, CPU time).
 
+The clean-clone CI run of 637d675, which only folded the benches' six copies of a boosted line's bootstrap and load into one subcircuit (`benches/lines.spice`), took 19.5 minutes and 125 CPU minutes and ended SIGNOFF PASS on all three configurations. Its figures equal those above except the noise, 0.870 mV at 27 C and 0.924 mV at 85 C, and block timings that moved by at most 0.07 ns (clk to strobe 3.88 ns at ss_hot, clk to gt 0.444 ns).
+
 ## Documents
 
 - `doc/datasheet.md`: the user's datasheet, with its plots (`make datasheet`).
