@@ -372,3 +372,9 @@ specification, the plan and the first release's netlists.
      - The capacitor is sized from Vgs = (Cb·vdd − Cpar·vin)/(Cb + Cline), nine
        times the gp line.
      - bootstrap bench row ``bootstrap_lead`` at the five block corners.
+   * - 39
+     - The datasheet accepted any reference driver that supplied the charge, but
+       a weaker one settles late between p2 and strobe.
+     - serious
+     - 50 Ω stated as a limit in Operating conditions.
+     - every whole-circuit bench, at 50 Ω; none drives weaker.

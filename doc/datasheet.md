@@ -85,8 +85,9 @@ The internal edges were checked on the clock generator, the bootstraps and the c
 | Differential input vinp − vinn | −600 | | +600 | mV |
 | Input common mode | | 0.9 | | V |
 | vrefp, vrefn, vcm | | 1.2, 0.6, 0.9 | | V |
+| Source impedance of vrefp, vrefn and vcm | | | 50 | Ω |
 
-The figures below were simulated with each input pin driven from 200 Ω and loaded with 1 pF (the next stage), clk driven through 50 Ω with 100 ps edges, vrefp, vrefn and vcm each driven through 50 Ω, and 50 fF on each d. The circuit was powered up from a supply ramp with the inputs and references ramped alongside, and each run converted once before anything was measured. If your drivers are weaker, check the reference and input charge below against them.
+The figures below were simulated with each input pin driven from 200 Ω and loaded with 1 pF (the next stage), clk driven through 50 Ω with 100 ps edges, vrefp, vrefn and vcm each driven through the source impedance in the table, and 50 fF on each d. The circuit was powered up from a supply ramp with the inputs and references ramped alongside, and each run converted once before anything was measured. The reference source impedance in the table is a limit, not only the simulated condition. The bottom plates settle to vrefp and vrefn between p2 and strobe, so a weaker reference driver moves the outer thresholds toward zero and can put them outside the 20 mV limit, even when it supplies the reference charge below.
 
 The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.71 V, −20 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low).
 
